@@ -1,0 +1,52 @@
+# Onepair: build every cell from source, test, and sign off.
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+SOURCES := $(shell find onepair -name '*.py')
+CONFIGS := prims_sky130
+
+CELLS := build/mirror.gds
+
+.PHONY: all test pytest signoff clean
+
+all: $(CELLS)
+
+$(BIN)/onepair: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+build/.folder:
+	mkdir -p build
+	touch $@
+
+build/mirror.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+
+test: pytest signoff
+
+pytest: all
+	$(BIN)/python -m pytest -q
+
+# A run counts only when signoff exits 0 and its last line is a verdict that the
+# pending list allows (PASS or OPEN). A run that dies without a verdict fails.
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  out=build/signoff_$$config.out; \
+	  signoff run signoff/$$config.toml > $$out 2>&1; code=$$?; \
+	  cat $$out; \
+	  last=$$(tail -n 1 $$out); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict=ok ;; \
+	    *) verdict=bad ;; \
+	  esac; \
+	  if [ $$code -ne 0 ] || [ $$verdict != ok ]; then \
+	    echo "signoff run $$config: exit status $$code, last line: $$last"; status=1; \
+	  fi; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

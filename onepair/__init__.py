@@ -1,0 +1,7 @@
+"""Onepair: analog layout primitives on klayout.db."""
+
+from .kits import Kit, KitError, KNOWN_KITS
+from .cell import Cell
+from .primitives import GuardRing, MosArray, Mirror
+
+__all__ = ["Kit", "KitError", "KNOWN_KITS", "Cell", "GuardRing", "MosArray", "Mirror"]

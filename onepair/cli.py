@@ -1,0 +1,98 @@
+"""Command line: onepair CELL --kit K ... -o FILE.gds"""
+
+import argparse
+import os
+import sys
+
+from . import netlist
+from .kits import Kit, KitError
+from .primitives import Mirror
+from .primitives.patterns import PatternError
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def _output(path):
+    folder = os.path.dirname(os.path.abspath(path))
+    if not os.path.isdir(folder):
+        raise UsageError(f"output folder {folder} does not exist")
+    if not os.access(folder, os.W_OK):
+        raise UsageError(f"output folder {folder} cannot be written")
+    if not path.endswith(".gds"):
+        raise UsageError(f"output {path} must end in .gds")
+    return path
+
+
+def _mirror(arguments):
+    kit = Kit(arguments.kit)
+    name = arguments.name or os.path.splitext(os.path.basename(arguments.output))[0]
+    mirror = Mirror(kit, ratio=arguments.ratio, w=arguments.w, l=arguments.l, pattern=arguments.pattern,
+                    dummies=arguments.dummies, device=arguments.device, name=name)
+    schematic = netlist.mirror(kit, arguments.ratio, arguments.w, arguments.l, arguments.pattern, arguments.device, name)
+    cell = mirror.build()
+    title = f"{name}: {arguments.device} mirror {arguments.ratio} on {kit.name}, written by onepair.netlist"
+    return cell, schematic, title
+
+
+COMMANDS = {"mirror": _mirror}
+
+
+def parser():
+    top = Parser(prog="onepair", description="Analog layout primitives on klayout.db.")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    mirror = commands.add_parser("mirror", help="ratioed current mirror")
+    mirror.add_argument("--kit", required=True)
+    mirror.add_argument("--ratio", required=True, help="input to outputs, such as 1:4 or 1:4:12")
+    mirror.add_argument("--w", type=float, required=True, help="W of one finger in um")
+    mirror.add_argument("--l", type=float, required=True, help="L in um")
+    mirror.add_argument("--pattern", default="ABBA", help="ABBA, ABAB or a unit string such as BBABB")
+    mirror.add_argument("--dummies", type=int, default=1, help="dummy units at each end of every row")
+    mirror.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
+    mirror.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
+    mirror.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
+    return top
+
+
+def _join_values(argv):
+    """Keep a value such as '-1:4' with its option, which argparse would take for an option itself."""
+    joined = []
+    for item in argv:
+        if joined and joined[-1] in VALUE_OPTIONS and item.startswith("-"):
+            joined[-1] = f"{joined[-1]}={item}"
+        else:
+            joined.append(item)
+    return joined
+
+
+VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        arguments = parser().parse_args(_join_values(argv))
+        cell, schematic, title = COMMANDS[arguments.command](arguments)
+        output = _output(arguments.output)
+        spice = os.path.splitext(output)[0] + ".spice"
+        cell.write(output)
+        try:
+            netlist.write(schematic, spice, title)
+        except BaseException:
+            os.unlink(output)
+            raise
+    except (UsageError, KitError, PatternError, ValueError, OSError) as error:
+        print(f"onepair: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

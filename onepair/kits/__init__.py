@@ -1,0 +1,56 @@
+"""Process kits: layer maps, rule tables and device drawing."""
+
+from . import sky130
+
+_KITS = {sky130.NAME: sky130}
+KNOWN_KITS = tuple(sorted(_KITS))
+
+
+class KitError(ValueError):
+    pass
+
+
+class Kit:
+    """A process kit by name, such as Kit("sky130")."""
+
+    def __init__(self, name):
+        if name not in _KITS:
+            raise KitError(f"unknown kit '{name}' (known kits: {', '.join(KNOWN_KITS)})")
+        self.module = _KITS[name]
+        self.name = name
+        self.grid = self.module.GRID
+        self.layers = self.module.LAYERS
+        self.pin_layers = self.module.PIN_LAYERS
+        self.rules = self.module.RULES
+        self.devices = self.module.DEVICES
+        self.taps = self.module.TAPS
+
+    def __repr__(self):
+        return f"Kit({self.name!r})"
+
+    def rule(self, name):
+        return self.rules[name]
+
+    def model(self, kind):
+        return self.devices[kind]["model"]
+
+    def nm(self, microns, what="value"):
+        """Microns to integer nm, which must land on the manufacturing grid."""
+        value = round(microns * 1000)
+        if abs(value - microns * 1000) > 1e-6 or value % self.grid:
+            raise KitError(f"{what} {microns} um is not on the {self.grid} nm grid")
+        return value
+
+    def check_size(self, kind, w_nm, l_nm):
+        if kind not in self.devices:
+            raise KitError(f"unknown device '{kind}' (known: {', '.join(sorted(self.devices))})")
+        for label, value, (rule, minimum) in (("W", w_nm, self.devices[kind]["w_min"]), ("L", l_nm, self.devices[kind]["l_min"])):
+            if value < minimum:
+                raise KitError(f"{label} {value / 1000:g} um is under the {self.name} minimum of {minimum / 1000:g} um (rule {rule})")
+
+    def mos(self, layout, kind, w_nm, l_nm, fingers=1, name=None):
+        self.check_size(kind, w_nm, l_nm)
+        return self.module.draw_mos(layout, kind, w_nm, l_nm, fingers, name)
+
+    def tap(self, layout, cell, kind, box):
+        return self.module.draw_tap(layout, cell, kind, box)

@@ -1,0 +1,267 @@
+"""SKY130 (sky130A) layer map, rule values and device drawing."""
+
+import klayout.db as db
+
+NAME = "sky130"
+GRID = 5
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+
+# pin shape and label text on each routing layer
+PIN_LAYERS = {
+    "li1": ((67, 16), (67, 5)),
+    "met1": ((68, 16), (68, 5)),
+    "met2": ((69, 16), (69, 5)),
+    "met3": ((70, 16), (70, 5)),
+    "met4": ((71, 16), (71, 5)),
+}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+CUTS = {("li1", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+# Rule values in nm (areas in nm2), named as in the SKY130 periphery rules.
+RULES = {
+    "difftap.1": 150,
+    "difftap.2": 420,
+    "difftap.3": 270,
+    "difftap.8": 180,
+    "difftap.9": 340,
+    "difftap.10": 180,
+    "difftap.11": 130,
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+    "poly.1a": 150,
+    "poly.2": 210,
+    "poly.4": 75,
+    "poly.7": 250,
+    "poly.8": 130,
+    "npc.1": 270,
+    "npc.2": 270,
+    "nsd.1": 380,
+    "nsd.2": 380,
+    "nsd.5a": 125,
+    "psd.1": 380,
+    "psd.2": 380,
+    "psd.5a": 125,
+    "licon.1": 170,
+    "licon.2": 170,
+    "licon.4": 90,
+    "licon.5a": 40,
+    "licon.5c": 60,
+    "licon.7": 120,
+    "licon.8": 50,
+    "licon.8a": 80,
+    "licon.11": 55,
+    "licon.14": 190,
+    "licon.15": 100,
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,
+    "li.6": 56100,
+    "ct.1": 170,
+    "ct.2": 190,
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.4": 30,
+    "m1.5": 60,
+    "m1.6": 83000,
+    "via.1a": 150,
+    "via.2": 170,
+    "via.4a": 55,
+    "via.5a": 85,
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,
+    "m2.5": 85,
+    "m2.6": 67600,
+    "via2.1a": 200,
+    "via2.2": 200,
+    "via2.4": 40,
+    "via2.5": 85,
+    "m3.1": 300,
+    "m3.2": 300,
+    "m3.4": 65,
+    "m3.6": 240000,
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,
+    "via3.5": 90,
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,
+    "m4.4a": 240000,
+}
+
+# smallest drawn size of each device, with the rule that sets it
+DEVICES = {
+    "nmos": {"model": "sky130_fd_pr__nfet_01v8", "w_min": ("difftap.2", 420), "l_min": ("poly.1a", 150)},
+    "pmos": {"model": "sky130_fd_pr__pfet_01v8", "w_min": ("difftap.2", 420), "l_min": ("poly.1a", 150)},
+}
+
+TAPS = {"ptap": "psdm", "ntap": "nsdm"}
+
+# Each via stack cut with its width, spacing and the enclosures below and above.
+CUT_RULES = {
+    "mcon": ("ct.1", "ct.2", "m1.4", "m1.4"),
+    "via": ("via.1a", "via.2", "via.4a", "m2.4"),
+    "via2": ("via2.1a", "via2.2", "via2.4", "m3.4"),
+    "via3": ("via3.1", "via3.2", "via3.4", "m4.3"),
+}
+
+TAP_WIDTH = 410
+
+
+class Device:
+    """One drawn MOS with its terminal shapes on met1, in its own cell's coordinates."""
+
+    def __init__(self, cell, kind, model, w, l, fingers, terminals, diffusion, gate_x):
+        self.cell = cell
+        self.kind = kind
+        self.model = model
+        self.w = w
+        self.l = l
+        self.fingers = fingers
+        self.terminals = terminals
+        self.diffusion = diffusion
+        self.gate_x = gate_x
+
+
+def _box(layout, cell, layer, box):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(box)
+
+
+def _row(start, stop, size, pitch, margin):
+    """Lower edges of cuts of one size at one pitch, centred in [start + margin, stop - margin]."""
+    room = stop - start - 2 * margin
+    if room < size:
+        return []
+    count = (room - size) // pitch + 1
+    used = (count - 1) * pitch + size
+    first = start + margin + (room - used) // 2 // GRID * GRID
+    return [first + index * pitch for index in range(count)]
+
+
+def contact_column(layout, cell, x_center, y0, y1):
+    """licon, li1, mcon and met1 over a strip of diffusion or tap from y0 to y1.
+
+    Returns the met1 box.
+    """
+    r = RULES
+    half = r["licon.1"] // 2
+    licon_pitch = r["licon.1"] + r["licon.2"]
+    licons = _row(y0, y1, r["licon.1"], licon_pitch, r["licon.5a"])
+    for y in licons:
+        _box(layout, cell, "licon", db.Box(x_center - half, y, x_center + half, y + r["licon.1"]))
+    li = db.Box(x_center - half, licons[0] - r["li.5"], x_center + half, licons[-1] + r["licon.1"] + r["li.5"])
+    _box(layout, cell, "li1", li)
+    mcon_pitch = r["ct.1"] + r["ct.2"]
+    mcons = _row(li.bottom, li.top, r["ct.1"], mcon_pitch, 0)
+    for y in mcons:
+        _box(layout, cell, "mcon", db.Box(x_center - half, y, x_center + half, y + r["ct.1"]))
+    metal_half = r["via.1a"] // 2 + r["via.4a"]
+    metal = db.Box(x_center - metal_half, mcons[0] - r["m1.5"], x_center + metal_half, mcons[-1] + r["ct.1"] + r["m1.5"])
+    _box(layout, cell, "met1", metal)
+    return metal
+
+
+def draw_mos(layout, kind, w, l, fingers, name=None):
+    """A MOS of `fingers` gates of W `w` and L `l` (nm) on one diffusion.
+
+    Diffusion starts at (0, 0). Columns alternate source and drain from the left.
+    The gates join in a poly bar above the diffusion, contacted up to met1.
+    """
+    spec = DEVICES[kind]
+    r = RULES
+    cell = layout.create_cell(name or f"{kind}_w{w}_l{l}_f{fingers}")
+    implant = "nsdm" if kind == "nmos" else "psdm"
+
+    contact_gap = r["licon.11"]
+    end = contact_gap + r["licon.1"] + r["licon.5c"]
+    inner = 2 * contact_gap + r["licon.1"]
+    width = 2 * end + fingers * l + (fingers - 1) * inner
+    diffusion = db.Box(0, 0, width, w)
+    _box(layout, cell, "diff", diffusion)
+    _box(layout, cell, implant, diffusion.enlarged(r["nsd.5a"], r["nsd.5a"]))
+    if kind == "pmos":
+        _box(layout, cell, "nwell", diffusion.enlarged(r["difftap.8"], r["difftap.8"]))
+
+    # gates and poly bar
+    gate_x = [end + index * (l + inner) for index in range(fingers)]
+    bar_bottom = w + 200
+    bar_height = r["licon.1"] + 2 * r["licon.8a"]
+    bar_left, bar_right = gate_x[0], gate_x[-1] + l
+    minimum_bar = r["licon.1"] + 2 * r["li.5"] + 2 * GRID
+    if bar_right - bar_left < minimum_bar:
+        grow = (minimum_bar - (bar_right - bar_left) + 2 * GRID - 1) // (2 * GRID) * GRID
+        bar_left -= grow
+        bar_right += grow
+    for x in gate_x:
+        _box(layout, cell, "poly", db.Box(x, -r["poly.8"], x + l, bar_bottom))
+    bar = db.Box(bar_left, bar_bottom, bar_right, bar_bottom + bar_height)
+    _box(layout, cell, "poly", bar)
+
+    # gate contacts
+    cut_bottom = bar_bottom + r["licon.8a"]
+    cut_top = cut_bottom + r["licon.1"]
+    licons = _row(bar_left, bar_right, r["licon.1"], r["licon.1"] + r["licon.2"], r["li.5"])
+    for x in licons:
+        _box(layout, cell, "licon", db.Box(x, cut_bottom, x + r["licon.1"], cut_top))
+    enclosure = r["licon.15"]
+    _box(layout, cell, "npc", db.Box(licons[0] - enclosure, cut_bottom - enclosure, licons[-1] + r["licon.1"] + enclosure, cut_top + enclosure))
+    li_bar = db.Box(bar_left, cut_bottom, bar_right, cut_top)
+    _box(layout, cell, "li1", li_bar)
+    mcons = _row(bar_left, bar_right, r["ct.1"], r["ct.1"] + r["ct.2"], 0)
+    for x in mcons:
+        _box(layout, cell, "mcon", db.Box(x, cut_bottom, x + r["ct.1"], cut_top))
+    gate_metal = db.Box(mcons[0] - r["m1.5"], cut_bottom - r["m1.4"], mcons[-1] + r["ct.1"] + r["m1.5"], cut_top + r["m1.4"])
+    shortfall = r["m1.6"] // gate_metal.height() + 1 - gate_metal.width()
+    if shortfall > 0:
+        grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
+        gate_metal = gate_metal.enlarged(grow, 0)
+    _box(layout, cell, "met1", gate_metal)
+
+    # source and drain columns
+    terminals = {"s": [], "d": [], "g": [gate_metal]}
+    column_x = r["licon.5c"] + r["licon.1"] // 2
+    for index in range(fingers + 1):
+        x = column_x + index * (l + inner)
+        metal = contact_column(layout, cell, x, 0, w)
+        terminals["s" if index % 2 == 0 else "d"].append(metal)
+
+    return Device(cell, kind, spec["model"], w, l, fingers, terminals, diffusion, gate_x)
+
+
+def draw_tap(layout, cell, kind, box):
+    """A tap rectangle contacted up to met1 over its whole length."""
+    r = RULES
+    _box(layout, cell, "tap", box)
+    _box(layout, cell, TAPS[kind], box.enlarged(r["nsd.5a"], r["nsd.5a"]))
+    _box(layout, cell, "li1", box)
+    _box(layout, cell, "met1", box)
+    horizontal = box.width() >= box.height()
+    along = (box.left, box.right) if horizontal else (box.bottom, box.top)
+    across = (box.bottom, box.top) if horizontal else (box.left, box.right)
+    cut_across = _row(across[0], across[1], r["licon.1"], r["licon.1"], r["licon.5a"])[:1]
+    for layer, size, pitch in (("licon", r["licon.1"], r["licon.1"] + r["licon.2"]), ("mcon", r["ct.1"], r["ct.1"] + r["ct.2"])):
+        for a in _row(along[0], along[1], size, pitch, r["licon.7"]):
+            c = cut_across[0]
+            cut = db.Box(a, c, a + size, c + size) if horizontal else db.Box(c, a, c + size, a + size)
+            _box(layout, cell, layer, cut)

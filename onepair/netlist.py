@@ -1,0 +1,53 @@
+"""Schematic netlists, written from a cell's parameters and never from its layout."""
+
+import os
+import tempfile
+
+from .primitives import patterns
+from .primitives.mirror import output_names
+
+
+def _um(nm):
+    return f"{nm / 1000:g}"
+
+
+def mos_lines(kit, device, letter, count, nets, w_nm, l_nm, body):
+    """One instance for each finger, so that no multiplier is needed."""
+    model = kit.model(device)
+    return [
+        f"X{letter}{index} {nets['d']} {nets['g']} {nets['s']} {body} {model} w={_um(w_nm)} l={_um(l_nm)}"
+        for index in range(1, count + 1)
+    ]
+
+
+def mirror(kit, ratio, w, l, pattern="ABBA", device="nmos", name="mirror"):
+    """Subcircuit of a mirror: unit A is the diode on pin in, B, C, ... drive out or out1, out2, ..."""
+    ratio = patterns.parse_ratio(ratio)
+    units = patterns.resolve(ratio, pattern)
+    counts = patterns.counts(units)
+    outputs = output_names(ratio)
+    w_nm, l_nm = kit.nm(w, "W"), kit.nm(l, "L")
+    kit.check_size(device, w_nm, l_nm)
+    ports = ["in"] + outputs + ["s", "b"]
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for index, letter in enumerate(patterns.LETTERS[: len(ratio)]):
+        drain = "in" if index == 0 else outputs[index - 1]
+        nets = {"d": drain, "g": "in", "s": "s"}
+        lines += mos_lines(kit, device, letter, counts[letter], nets, w_nm, l_nm, "b")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(text, path, title):
+    folder = os.path.dirname(os.path.abspath(path))
+    handle, temporary = tempfile.mkstemp(prefix=".onepair-", suffix=".spice", dir=folder)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(f"* {title}\n")
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+    return path

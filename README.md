@@ -1,0 +1,72 @@
+# Onepair
+
+Onepair is a Python library of analog layout primitives drawn with klayout.db, and a two-stage
+Miller op-amp with its beta-multiplier bias reference built from them. One source draws both
+SKY130 (sky130A) and IHP SG13G2. Every cell is drawn in integer nanometres on the kits' 5 nm grid,
+its schematic is written from the same parameters by separate code, and it is judged after
+extraction against a locked specification over corners and mismatch.
+
+## On a fresh machine
+
+```
+make          # installs the package into .venv and builds every cell from source
+make test     # runs the tests and signs off every configuration
+```
+
+The project needs the machine's `signoff` command, which runs DRC, LVS, extraction and the
+benches. A configuration is signed off only when the last line of `signoff run` is SIGNOFF PASS.
+A last line of SIGNOFF OPEN means that everything that failed is on the pending list,
+`signoff/pending`, which `.ci/run` prints.
+The other tools (Python 3.11, Magic, Netgen, ngspice and KLayout) come with the machine, and the
+process kits are read from `$PDK_ROOT`.
+
+## Cells
+
+The SKY130 primitives are built by these command lines, which the Makefile runs.
+
+```
+onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+```
+
+The same cell from Python:
+
+```python
+from onepair import Kit, Mirror
+
+cell = Mirror(Kit("sky130"), ratio=(1, 4), w=2, l=1, pattern="ABBA", dummies=1).build()
+cell.write("build/mirror.gds")
+```
+
+W is the width of one finger in um and L the channel length in um. Each command writes the GDS
+with every pin labelled on metal in the top cell, and the schematic beside it
+(`build/mirror.spice`). Bad input gets a one-line error, exit status 2 and no file.
+
+### Mirror
+
+| Pin | Meaning |
+|---|---|
+| in | drain and gate of the diode device A |
+| out (out1, out2, ...) | drains of the output devices B, C, ... |
+| s | common source |
+| b | body, on the guard ring |
+
+The ratio gives the unit count of each device (1:4, 1:4:12). The pattern ABBA asks for a
+mirror-symmetric row, so every device has its centroid at the row's centre. When more than one
+count is odd, every count is doubled first (1:1 becomes ABBA, 1:3 becomes BBBAABBB), and the
+schematic carries the doubled finger counts. ABAB asks for plain interdigitation. An explicit unit
+string such as `BBABB` or `ABBB/BBBA` (rows split by `/`) is accepted when its letter counts are a
+whole multiple of the ratio. Dummies are added at both ends of every row, with gate, source and
+drain tied to the body. An NMOS mirror sits in a ptap ring and a PMOS one (`--device pmos`) in an
+ntap ring inside its own n-well.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| onepair/kits | layer map, rule table and device drawing for each kit |
+| onepair/primitives | unit patterns, guard ring, MOS array, mirror |
+| onepair/netlist.py | schematic netlists from cell parameters |
+| benches | ngspice testbenches, one for each bench of the specification |
+| signoff | the configurations, the locked limits and the pending list |
+| tests | pytest suite, with cases (our inputs), fixtures and faults |
+| doc | design notes, the design review table and studies |
