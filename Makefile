@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 SOURCES := $(shell find onepair -name '*.py')
 CONFIGS := prims_sky130
 
-CELLS := build/mirror.gds
+CELLS := build/mirror.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds
 
 .PHONY: all test pytest signoff clean
 
@@ -23,6 +23,16 @@ build/.folder:
 
 build/mirror.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(BIN)/onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+
+# more sizes and forms of the mirror, held to drc, lvs and pex only
+build/mirror_load.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mirror --kit sky130 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
+
+build/mirror_min.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mirror --kit sky130 --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2 -o $@
+
+build/mirror_three.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mirror --kit sky130 --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0 -o $@
 
 test: pytest signoff
 

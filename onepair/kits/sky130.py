@@ -178,6 +178,10 @@ def contact_column(layout, cell, x_center, y0, y1):
         _box(layout, cell, "mcon", db.Box(x_center - half, y, x_center + half, y + r["ct.1"]))
     metal_half = r["via.1a"] // 2 + r["via.4a"]
     metal = db.Box(x_center - metal_half, mcons[0] - r["m1.5"], x_center + metal_half, mcons[-1] + r["ct.1"] + r["m1.5"])
+    shortfall = r["m1.6"] // metal.width() + 1 - metal.height()
+    if shortfall > 0:
+        grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
+        metal = metal.enlarged(0, grow)
     _box(layout, cell, "met1", metal)
     return metal
 

@@ -91,7 +91,7 @@ class MosArray:
                 bottom = base + gate_top + self.gate_gap + k * rail_pitch
                 above_y[net] = (bottom, bottom + rail)
                 rails.append((net, bottom, bottom + rail))
-            y_next = base + gate_top + self.gate_gap + (len(above) - 1) * rail_pitch + rail + r["m2.2"]
+            y_next = base + gate_top + self.gate_gap + (len(above) - 1) * rail_pitch + rail + r["m1.2"] + 2 * landing
 
             units = DUMMY * self.dummies + row + DUMMY * self.dummies
             for index, letter in enumerate(units):
@@ -139,7 +139,7 @@ class MosArray:
 
         labelled = set()
         for net, bottom, top in rails:
-            box = db.Box(0, bottom, rail_end, top)
+            box = db.Box(-landing, bottom, rail_end, top)
             cell.draw("met2", box)
             if net not in labelled:
                 cell.add_pin(net, "met2", box)

@@ -1,0 +1,78 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+README = ["mirror", "--kit", "sky130", "--ratio", "1:4", "--w", "2", "--l", "1", "--pattern", "ABBA", "--dummies", "1"]
+
+
+def run(arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "onepair", *arguments], cwd=cwd, capture_output=True, text=True)
+
+
+def replaced(option, value):
+    arguments = list(README)
+    arguments[arguments.index(option) + 1] = value
+    return arguments
+
+
+def test_readme_command_writes_gds_and_schematic(tmp_path):
+    result = run(README + ["-o", str(tmp_path / "mirror.gds")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["mirror.gds", "mirror.spice"]
+    text = (tmp_path / "mirror.spice").read_text()
+    assert ".subckt mirror in out s b" in text
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (replaced("--kit", "nokit"), "unknown kit 'nokit'"),
+        (replaced("--ratio", "1:"), "ratio"),
+        (replaced("--ratio", "1:0"), "ratio"),
+        (replaced("--ratio", "1:x"), "ratio"),
+        (replaced("--ratio", "-1:4"), "ratio"),
+        (replaced("--w", "0.415"), "difftap.2"),
+        (replaced("--l", "0.145"), "poly.1a"),
+        (replaced("--pattern", "BBAB"), "disagree"),
+        (replaced("--pattern", "ABBB/BBBA"), "disagree"),
+        (replaced("--dummies", "-1"), "dummies"),
+        (replaced("--w", "two"), "--w"),
+    ],
+)
+def test_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, message):
+    result = run(arguments + ["-o", str(tmp_path / "mirror.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert message in result.stderr
+    assert os.listdir(tmp_path) == []
+
+
+def test_missing_output_folder(tmp_path):
+    result = run(README + ["-o", str(tmp_path / "nofolder" / "mirror.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert os.listdir(tmp_path) == []
+
+
+def test_output_folder_that_is_a_file(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    result = run(README + ["-o", str(blocker / "mirror.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert os.listdir(tmp_path) == ["blocker"]
+
+
+def test_unwritable_output_folder_leaves_no_file(tmp_path):
+    # Root ignores permission bits, so a read-only folder is not enough there; /proc takes no new files.
+    folder = tmp_path / "readonly"
+    folder.mkdir()
+    folder.chmod(0o500)
+    target = "/proc" if os.geteuid() == 0 else str(folder)
+    result = run(README + ["-o", os.path.join(target, "mirror.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert not os.path.exists(os.path.join(target, "mirror.gds"))
+    assert not [name for name in os.listdir(target) if name.startswith(".onepair-")]
