@@ -39,24 +39,8 @@ test: pytest signoff
 pytest: all
 	$(BIN)/python -m pytest -q
 
-# A run counts only when signoff exits 0 and its last line is a verdict that the
-# pending list allows (PASS or OPEN). A run that dies without a verdict fails.
 signoff: all
-	@status=0; \
-	for config in $(CONFIGS); do \
-	  out=build/signoff_$$config.out; \
-	  signoff run signoff/$$config.toml > $$out 2>&1; code=$$?; \
-	  cat $$out; \
-	  last=$$(tail -n 1 $$out); \
-	  case "$$last" in \
-	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) verdict=ok ;; \
-	    *) verdict=bad ;; \
-	  esac; \
-	  if [ $$code -ne 0 ] || [ $$verdict != ok ]; then \
-	    echo "signoff run $$config: exit status $$code, last line: $$last"; status=1; \
-	  fi; \
-	done; \
-	exit $$status
+	scripts/signoff-gate $(CONFIGS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,158 @@
+Design review findings
+======================
+
+The design review of the Onepair architecture lists fourteen cases (R1 to R14) in which the plan would have drawn, sized or passed something wrong. We keep them here under the names the review gave them, each with the case that fails, its severity, the fix now in the plan and what covers it. Where nothing covers a finding yet, the entry names the step of the Onepair architecture (section Order of work) that will.
+
+.. list-table:: Steps of the order of work
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Contents
+   * - 1
+     - SKY130 kit and mirror
+   * - 2
+     - router, cross-quad pair and our own checks
+   * - 3
+     - capacitor array and resistor
+   * - 4
+     - SG13G2
+   * - 5
+     - bias reference
+   * - 6
+     - sizing
+   * - 7
+     - op-amp on SKY130
+   * - 8
+     - op-amp on SG13G2
+   * - 9
+     - views
+   * - 10
+     - crossings
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 hot supply current
+     - The reference current is proportional to absolute temperature over R. A SKY130 beta multiplier at 125 C with low R ran at 1.55 to 1.6 times its typical current, which would turn the first 90 uA budget into 140 to 144 uA and a front point at the search's 120 uA limit into about 190 uA. No corner of the first plan combined ff, high temperature and low R.
+     - high
+     - The locked corner ``fast_hot`` (ff, highest supply, 125 C, low R and C) applies to the op-amp and the reference on both kits. The typical budget is now about 80 uA.
+     - Step 5 runs ``bias_K`` at ``fast_hot``. Steps 7 and 8 judge ``op.idd_ua`` below 150 uA at ``fast_hot`` in ``opamp_sky130`` and ``opamp_sg13g2``.
+   * - R2 fixed Ibias in the search
+     - The sizing equations held every current at its typical value at every corner, so the 20 % margins on current and GBW were taken against the wrong currents. At slow and cold the SKY130 GBW came out near 11 MHz where the equations gave 15 MHz.
+     - high
+     - At each corner the sizing scales every current by the reference's own factor, read from a committed table that the ref bench measures.
+     - Step 6, with a sizing test that holds the equations' reference current within 10 % of the ref bench at each corner, and the table of equations against simulation at slow and cold. The ref bench table comes from step 5.
+   * - R3 resistor temperature coefficient
+     - The ``res_xhigh_po`` card declares about -2.5e-3 per K, but ngspice 45 keeps it flat, so a reference built on it would look steadier over temperature than it is on silicon.
+     - medium
+     - SKY130 uses ``res_high_po``, whose positive coefficient ngspice does apply and which partly offsets the reference's PTAT rise.
+     - Step 3, with a kit test that the resistor's value moves with temperature. The ref bench at every corner follows in step 5.
+   * - R4 two homes for M8
+     - The op-amp drew M8 in a 1:4:12 array while the reference used M8 as its own diode, so the ``bias`` cell signed off alone was not the one inside the op-amp.
+     - high
+     - The reference keeps its own 1:4 NMOS pair and feeds M8 from a PMOS output leg. The ``bias`` cell signed off alone is the cell the op-amp places.
+     - Step 5, where ``signoff run`` of ``bias_K`` passes LVS on that cell, and steps 7 and 8, where the op-amp places the same cell.
+   * - R5 M7 outside the mirror
+     - The search sets W7 and L7 freely, so a front row whose L7 differs from L8 cannot be drawn in one mirror. A W/L estimate of I7 also gave 4.5 times the unit current where 12 was planned.
+     - medium
+     - M7 is its own array with its gate on M8, and I7 comes from the device tables at M8's gate voltage.
+     - Step 7, with a test that builds front row N and holds the schematic's I5 and I7 within 5 % of the row.
+   * - R6 wrapped phase
+     - With Cc open the loop crosses 0 dB near 100 MHz at -208 deg of continuous phase. Wrapped, that reads +152 deg and 332 deg of margin, so the ``cc_open`` fault and a truly unstable op-amp would both pass.
+     - high
+     - The loop bench reads the continuous phase (``cph``), checks the phase at 10 Hz and fails its measure when the loop gain crosses 0 dB more than once.
+     - Step 7. The ``cc_open`` fault must print a negative ``loop.pm_deg``, and one point is compared with a hand-calculated three-pole model.
+   * - R7 tail fault that cannot fail
+     - Halving the W of a shared 1:4:12 mirror scaled M5, M7 and M8 together, and the UGF only moved from 17.8 to 18.0 MHz. The supply-current row has only a maximum and a smaller tail draws less, so that row can never catch the fault.
+     - high
+     - The patch halves M5's W alone in the shared parameters, so schematic and layout change together and LVS still passes, and the fault is held to the ``ugf`` row. The sizing prints the faulted UGF at every corner.
+     - Step 7. The ``tail_half_width`` run must show ``loop.ugf_mhz`` below 10 MHz at one corner at least, or the miss is listed.
+   * - R8 start-up that never lets go
+     - On SG13G2 the running gate voltage of the reference's NMOS diode is 0.11 V at ff and 125 C, so a start-up that senses that node cannot turn off. The ``starts`` row still passes, because the final current includes the injected one.
+     - medium
+     - The start-up senses the reference current through a PMOS copy. The binding row ``startup_off`` holds the current left in the start-up path below 1 % of the reference.
+     - Step 5, with the startup bench at every corner and a patch that holds the start-up on, which must fail ``startup_off``.
+   * - R9 odd counts in a mirror
+     - 1:1 and 1:3 have no mirror-symmetric string in one row, so the plan's own 1:1 load would miss its centroid check by a full unit pitch. ``--fingers 3 --quad`` asks for 1.5 fingers a quarter, and ratios such as 1:0 or 1:x had no defined result.
+     - medium
+     - Every count is doubled when more than one is odd. ``quad`` takes only an even finger count. Zero, negative and non-integer ratio entries are refused with an error that names the rule.
+     - ``tests/test_patterns.py`` checks that 1:4 in the ABBA style gives ``BBABB``, that 1:1 gives ``ABBA``, and that 1:3 and 2:3 give a centroid difference of zero computed from the string. ``tests/test_cli.py`` checks that 1:0, 1:x, 1:, -1:4 and ``nokit`` exit with status 2 and leave no file. The ``--fingers 3 --quad`` case comes with the pair in step 2.
+   * - R10 headroom case
+     - The plan first named SG13G2 at 1.08 V as the tightest headroom. SKY130 at 1.62 V, ss and -40 C is tighter and leaves the tail only 0.09 to 0.13 V.
+     - medium
+     - The plan now names that case, gives each input device at least 32 um2 of gate and asks for a tail saturation voltage well under 0.1 V.
+     - Step 10, with the slow-cold crossing of the loop bench on SKY130. S4 below adds the slew edge at the same crossing.
+   * - R11 offset budget
+     - Only the pair was counted. In a 200-sample SKY130 run the pair alone gave 2.3 mV at 3 sigma and a W 8 L 1 PMOS load raised it to 5.0 mV. A 40-sample estimate also scatters, so a true 5.0 mV reads above 6 mV for about one seed in ten.
+     - medium
+     - The offset equation carries the load and current-factor terms, each load device has at least 16 um2 of gate with L of at least 2 um, and the search keeps a 20 % margin.
+     - Step 7, with ``signoff sim`` of the offset bench at 300 samples on the chosen point, compared with the equation from step 6.
+   * - R12 missing entry point
+     - ``onepair signoff build/opamp_sky130.gds`` had no place in the plan, and no command ran our own checks on a GDS.
+     - medium
+     - ``onepair signoff GDS`` runs our own checks on that GDS, then ``signoff run`` on the configuration that lists it, and exits with that command's status without reading its output.
+     - Step 7, with tests on a missing GDS and on a ``ring_gap`` build, both of which must fail.
+   * - R13 CI time of re-simulation
+     - One SKY130 ngspice start takes about 4 s, so one front point through every bench with its Monte Carlo takes about 4 minutes, more than the whole build step of the CI budget.
+     - medium
+     - CI rebuilds the fronts from the equations and compares them with the committed CSV. The full re-simulation runs outside CI into a committed table, and one CI test compares a single point at the typical corner.
+     - Step 6 for the split. The step times in the CI log are compared with the budget in the Onepair architecture (section CI) once all six configurations run, which is from step 8.
+   * - R14 one-sided offset row
+     - Found while the limits were written, after the review round. With only a maximum, the ``3sigma`` statistic judges the mean plus three standard deviations, so an op-amp with -3 mV of systematic offset and 1.5 mV of sigma reads 1.5 mV and passes while about a quarter of a percent of parts lie beyond -7.5 mV.
+     - medium
+     - The locked offset rows of the op-amp and the pair bound the signed offset from -6 mV to 6 mV.
+     - Step 2 for the pair's offset bench and step 7 for the op-amp's. Each prints the signed offset and has a test of its arithmetic on a known shifted distribution.
+
+Second review
+-------------
+
+A second review of the plan found five more cases, found by reading the plan and the specification. We number them S1 to S5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 26 30
+
+   * - Name
+     - Failing case
+     - Rule or fix
+     - What was run and found
+   * - S1 crossings on the shortest bench
+     - The crossing study ran only the shortest bench of each block. The op-amp's ``op`` bench holds only a supply-current maximum and the reference's ``ref`` bench only a stretch row, so a tail that leaves saturation at SKY130 1.62 V, ss and -40 C would pass.
+     - In step 10 every crossing runs the bench of every binding row on the extracted netlist, start-up included, and each crossing that a block misses is added as a corner.
+     - Not built yet, and nothing was run. The S4 study below looks at one case of the same crossing.
+   * - S2 final value from the same transient
+     - The ``starts`` row takes its final value from the end of the same transient, so a reference stuck at 5 nA reaches 90 % of its own final value and passes.
+     - In step 5 the final value comes from a separate operating point at the same corner, forced into the running state and checked against the design current. The transient must reach 90 % of that value.
+     - Not built yet, and nothing was run.
+   * - S3 start-up by the ramp alone
+     - A 1 us supply ramp can start the reference through the capacitance of the PMOS gate line alone, so a reference whose start-up circuit does not work could still pass ``starts``.
+     - Step 5 keeps the 1 us run and adds a 10 ms ramp at every corner. ``started`` is 1 only when both runs start.
+     - We ran a bare SKY130 beta multiplier with no start-up circuit at tt and 27 C, with 0.1 pF on the gate line and an ideal 11 kOhm resistor. It carried 6.71 uA 100 us after the 1 us ramp and 6.69 uA 1 ms after the 10 ms ramp, which reached 90 % at 8.2 ms with the supply at 1.48 V. The case did not hold, because the slow ramp starts the bare core too. It follows that at this corner neither ramp shows whether the start-up circuit works. Other corners were not run.
+   * - S4 cold falling slew edge
+     - At SKY130 1.62 V, ss and -40 C the falling slew edge takes the output, which is the inverting input in the follower, from 1.053 V to 0.567 V. Near the end of the edge the NMOS pair lacks the VGS to carry the tail.
+     - In steps 6 and 7 the low-threshold ``sky130_fd_pr__nfet_01v8_lvt`` is considered for M1 and M2, and the slew bench is simulated at that crossing before layout.
+     - We ran one device of W 32 um and L 1 um (4 fingers of 8 um) at ss and -40 C with the drain at 1 V. ``nfet_01v8`` needs 0.643 V of VGS for 8 uA and 0.672 V for 16 uA, and passes 1.02 uA at 0.567 V and 0.044 uA at 0.467 V. The lvt device needs 0.535 V and 0.564 V, and passes 17.2 uA at 0.567 V and 1.25 uA at 0.467 V. The case holds for both at this size, because with 0.1 V left for the tail neither carries 16 uA at 0.567 V. The lvt device lowers the VGS for 16 uA by about 0.11 V. Note that ``slew_rate`` is a stretch row, so no binding row fails on this case.
+   * - S5 CI without a verdict
+     - CI passed when a ``signoff run`` died without printing a verdict, because only SIGNOFF FAIL and SIGNOFF ERROR were looked for.
+     - Fixed in step 1. ``make test`` runs every configuration through ``scripts/signoff-gate``, which fails on any non-zero exit status of ``signoff run``, when the command is missing, and whenever the run's last line is not SIGNOFF PASS or SIGNOFF OPEN.
+     - ``tests/test_signoff_gate.py`` runs the gate against stand-in commands that exit non-zero, are killed, print no verdict line, print SIGNOFF PARTIAL, or print a verdict followed by more output, and against a missing command. Each must fail, and each did in the run of the pytest suite by ``.ci/run``.
+
+Runs
+----
+
+The S3 and S4 figures come from the two studies "Start-up of the bare reference on a slow supply ramp" and "Input pair headroom at slow and cold", which hold the circuits and full result tables. Each deck was run once with ngspice 45 on the working tree before the first commit, from the repository root with ``PDK_ROOT`` set.
+
+.. code-block:: sh
+
+   OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp
+   OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
