@@ -116,7 +116,7 @@ First review
 Second review
 -------------
 
-A second review of the plan found five more cases, found by reading the plan and the specification. We number them S1 to S5.
+A second reading of the plan and the specification found five more cases. We number them S1 to S5.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ A second review of the plan found five more cases, found by reading the plan and
 Runs
 ----
 
-The S3 and S4 figures come from the two studies "Start-up of the bare reference on a slow supply ramp" and "Input pair headroom at slow and cold", which hold the circuits and full result tables. Each deck was run once with ngspice 45 on the working tree before the first commit, from the repository root with ``PDK_ROOT`` set.
+The S3 and S4 figures come from the two studies "Start-up of the bare reference on a slow supply ramp" and "Input pair headroom at slow and cold", which hold the circuits and full result tables. Each deck was run with ngspice 45 at commit 099f1e5 in a fresh clone, from the repository root with ``PDK_ROOT`` set.
 
 .. code-block:: sh
 

@@ -69,4 +69,5 @@ ntap ring inside its own n-well.
 | benches | ngspice testbenches, one for each bench of the specification |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest suite, with cases (our inputs), fixtures and faults |
-| doc | design notes, the design review table and studies |
+| doc | design notes (`primitives.md`), the design review table and studies |
+| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict |

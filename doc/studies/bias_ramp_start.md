@@ -34,7 +34,7 @@ Note that this cuts both ways. Because the bare core starts on both ramps, neith
 
 ## Run
 
-The deck was run once with ngspice 45 on the working tree before the first commit, from the repository root with `PDK_ROOT` set. Only tt at 27 C was run.
+The deck was run with ngspice 45 at commit 099f1e5 in a fresh clone, from the repository root with `PDK_ROOT` set. Only tt at 27 C was run.
 
 ```
 OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp

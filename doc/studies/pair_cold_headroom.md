@@ -28,10 +28,10 @@ Note that `slew_rate` is a stretch row, so no binding row fails on this case.
 
 ## Run
 
-The deck was run once with ngspice 45 on the working tree before the first commit, from the repository root with `PDK_ROOT` set. Only ss at -40 C was run. The supply does not enter, because the drain is held at 1 V.
+The deck was run with ngspice 45 at commit 099f1e5 in a fresh clone, from the repository root with `PDK_ROOT` set. Only ss at -40 C was run. The supply does not enter, because the drain is held at 1 V.
 
 ```
 OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
 ```
 
-The figures are the deck's `meas` lines, rounded. The run at L 1.001 um was made on a scratch copy of the deck with `l=1.001` on every device and is not kept.
+The figures are the deck's `meas` lines, rounded. The run at L 1.001 um was made before the first commit, on a scratch copy of the deck with `l=1.001` on every device, and is not kept.
