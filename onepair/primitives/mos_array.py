@@ -75,9 +75,8 @@ class MosArray:
 
         rails = []
         dummies = []
-        self.placed = []
         y_next = 0
-        for row_index, row in enumerate(self.rows):
+        for row in self.rows:
             below, above = self._rail_nets(row)
             lowest = y_next
             base = lowest + rail + (len(below) - 1) * rail_pitch + self.rail_gap
@@ -106,7 +105,6 @@ class MosArray:
                     dummies.append(unit_li.transformed(trans))
                     continue
                 nets = self.nets[letter]
-                self.placed.append((letter, row_index, index - self.dummies, trans))
                 for terminal in ("s", "d"):
                     strip = unit.terminals[terminal][0].transformed(trans)
                     bottom, top = below_y[nets[terminal]]
