@@ -6,7 +6,8 @@ BIN := $(VENV)/bin
 SOURCES := $(shell find onepair -name '*.py')
 CONFIGS := prims_sky130
 
-CELLS := build/mirror.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds
+CELLS := build/mirror.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds \
+	build/nmos_multifinger.gds build/pmos_multifinger.gds
 
 .PHONY: all test pytest signoff clean
 
@@ -33,6 +34,13 @@ build/mirror_min.gds: $(BIN)/onepair $(SOURCES) build/.folder
 
 build/mirror_three.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(BIN)/onepair mirror --kit sky130 --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0 -o $@
+
+# the kit's own multi-finger devices, held to drc, lvs and pex only
+build/nmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o $@
+
+build/pmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(BIN)/onepair mos --kit sky130 --device pmos --w 0.42 --l 0.15 --fingers 3 -o $@
 
 test: pytest signoff
 

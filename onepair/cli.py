@@ -6,7 +6,7 @@ import sys
 
 from . import netlist
 from .kits import Kit, KitError
-from .primitives import Mirror
+from .primitives import Mirror, Mos
 from .primitives.patterns import PatternError
 
 
@@ -41,7 +41,16 @@ def _mirror(arguments):
     return cell, schematic, title
 
 
-COMMANDS = {"mirror": _mirror}
+def _mos(arguments):
+    kit = Kit(arguments.kit)
+    name = arguments.name or os.path.splitext(os.path.basename(arguments.output))[0]
+    cell = Mos(kit, device=arguments.device, w=arguments.w, l=arguments.l, fingers=arguments.fingers, name=name).build()
+    schematic = netlist.mos(kit, arguments.device, arguments.w, arguments.l, arguments.fingers, name)
+    title = f"{name}: {arguments.device} of {arguments.fingers} fingers on {kit.name}, written by onepair.netlist"
+    return cell, schematic, title
+
+
+COMMANDS = {"mirror": _mirror, "mos": _mos}
 
 
 def parser():
@@ -58,6 +67,15 @@ def parser():
     mirror.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
     mirror.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
     mirror.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
+
+    mos = commands.add_parser("mos", help="one multi-finger device in its guard ring")
+    mos.add_argument("--kit", required=True)
+    mos.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
+    mos.add_argument("--w", type=float, required=True, help="W of one finger in um")
+    mos.add_argument("--l", type=float, required=True, help="L in um")
+    mos.add_argument("--fingers", type=int, default=1)
+    mos.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
+    mos.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
     return top
 
 
@@ -72,7 +90,7 @@ def _join_values(argv):
     return joined
 
 
-VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies")
+VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers")
 
 
 def main(argv=None):

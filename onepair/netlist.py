@@ -51,3 +51,13 @@ def write(text, path, title):
             os.unlink(temporary)
         raise
     return path
+
+
+def mos(kit, device, w, l, fingers, name="mos"):
+    """Subcircuit of one multi-finger device, a line for each finger."""
+    w_nm, l_nm = kit.nm(w, "W"), kit.nm(l, "L")
+    kit.check_size(device, w_nm, l_nm)
+    lines = [f".subckt {name} d g s b"]
+    lines += mos_lines(kit, device, "M", fingers, {"d": "d", "g": "g", "s": "s"}, w_nm, l_nm, "b")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -76,3 +76,25 @@ def test_unwritable_output_folder_leaves_no_file(tmp_path):
     assert result.stderr.count("\n") == 1
     assert not os.path.exists(os.path.join(target, "mirror.gds"))
     assert not [name for name in os.listdir(target) if name.startswith(".onepair-")]
+
+
+MOS = ["mos", "--kit", "sky130", "--device", "nmos", "--w", "2", "--l", "0.5", "--fingers", "4"]
+
+
+def test_mos_command_writes_gds_and_schematic(tmp_path):
+    result = run(MOS + ["-o", str(tmp_path / "device.gds")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "device.spice").read_text()
+    assert ".subckt device d g s b" in text
+    assert text.count("sky130_fd_pr__nfet_01v8 w=2 l=0.5") == 4
+
+
+@pytest.mark.parametrize("fingers, message", [("0", "fingers"), ("-2", "fingers"), ("x", "--fingers")])
+def test_mos_bad_finger_count(tmp_path, fingers, message):
+    arguments = list(MOS)
+    arguments[arguments.index("--fingers") + 1] = fingers
+    result = run(arguments + ["-o", str(tmp_path / "device.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert message in result.stderr
+    assert os.listdir(tmp_path) == []

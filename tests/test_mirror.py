@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from onepair import GuardRing, Kit, Mirror, netlist
+from onepair import GuardRing, Kit, Mirror, Mos, netlist
 from onepair.primitives import patterns
 
 from conftest import flat_region, labels
@@ -108,3 +108,10 @@ def test_ring_is_one_closed_loop(sky130):
 def test_unknown_ring_kind(sky130):
     with pytest.raises(ValueError, match="unknown ring"):
         GuardRing(sky130, "nokind", db.Box(0, 0, 1000, 1000))
+
+
+def test_multifinger_device_pins_and_gates(sky130):
+    cell = Mos(sky130, device="pmos", w=0.42, l=0.15, fingers=3).build()
+    assert {pin.name for pin in cell.pins} == {"d", "g", "s", "b"}
+    gates = flat_region(cell.layout, cell.top, sky130.layers["poly"]) & flat_region(cell.layout, cell.top, sky130.layers["diff"])
+    assert gates.count() == 3

@@ -1,5 +1,6 @@
 from .guard_ring import GuardRing
 from .mos_array import MosArray
 from .mirror import Mirror
+from .mos import Mos
 
-__all__ = ["GuardRing", "MosArray", "Mirror"]
+__all__ = ["GuardRing", "MosArray", "Mirror", "Mos"]
