@@ -26,7 +26,11 @@ The SKY130 primitives are built by these command lines, which the Makefile runs.
 
 ```
 onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o build/nmos_multifinger.gds
 ```
+
+The Makefile also builds three more mirrors and a PMOS device, listed in the primitives note
+(`doc/primitives.md`), which are held to DRC, LVS and extraction only.
 
 The same cell from Python:
 
@@ -39,7 +43,8 @@ cell.write("build/mirror.gds")
 
 W is the width of one finger in um and L the channel length in um. Each command writes the GDS
 with every pin labelled on metal in the top cell, and the schematic beside it
-(`build/mirror.spice`). Bad input gets a one-line error, exit status 2 and no file.
+(`build/mirror.spice`). `onepair mos` draws one device of several fingers in its guard ring,
+with pins d, g, s and b. Bad input gets a one-line error, exit status 2 and no file.
 
 ### Mirror
 

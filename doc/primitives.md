@@ -31,22 +31,31 @@ The guard ring is 0.41 um of tap with one row of licons and mcons, on tap, li1 a
 outside everything else. An NMOS array gets a ptap ring and a PMOS array an ntap ring inside an
 n-well that covers the whole cell.
 
+## Devices
+
+The kit also draws a device of several fingers on one diffusion, with source and drain columns
+alternating from the left and every gate joined by the poly bar. `onepair mos` places one such
+device in its guard ring, with the source rail nearest the device and the drain rail below it,
+and pins d, g, s and b.
+
 ## Mirror
 
 Unit A is the diode and B, C, ... are the outputs. For the README's 1:4 ABBA mirror the row is
 `.BBABB.` (dots are dummies), and the met2 rails below it carry out, in and s.
 
-The results below are from `signoff run signoff/prims_sky130.toml` at commit 099f1e5, in a fresh
-clone after `make`, with wiring resistance and capacitance extracted (parasitics "rc").
+The results below are from `signoff run signoff/prims_sky130.toml` at commit be85337, in a fresh
+clone by `.ci/run`, with wiring resistance and capacitance extracted (parasitics "rc").
 
 | Cell | Command line | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| mirror | `--ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1` | 96.8 | 13.5 |
-| mirror_load | `--device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1` | 175.8 | 42.0 |
-| mirror_min | `--ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2` | 86.5 | 14.1 |
-| mirror_three | `--ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0` | 144.4 | 27.3 |
+| mirror | `mirror --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1` | 96.8 | 13.5 |
+| mirror_load | `mirror --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1` | 175.8 | 42.0 |
+| mirror_min | `mirror --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2` | 86.5 | 14.1 |
+| mirror_three | `mirror --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0` | 144.4 | 27.3 |
+| nmos_multifinger | `mos --device nmos --w 2 --l 0.5 --fingers 4` | 29.9 | 4.4 |
+| pmos_multifinger | `mos --device pmos --w 0.42 --l 0.15 --fingers 3` | 15.4 | 4.7 |
 
-All four pass drc (KLayout and Magic) and lvs. Only `mirror` has a bench.
+All six pass drc (KLayout and Magic), lvs and pex. Only `mirror` has a bench.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
