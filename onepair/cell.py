@@ -32,6 +32,11 @@ class Cell:
     def draw(self, layer, box):
         self.top.shapes(self.layer(layer)).insert(box)
 
+    def cut(self, layer, rule, x, y):
+        """A square cut of the rule's size centred on (x, y)."""
+        half = self.kit.rule(rule) // 2
+        self.draw(layer, db.Box(x - half, y - half, x + half, y + half))
+
     def add_pin(self, name, layer, box):
         """Pin shape and label on metal in the top cell."""
         pin_layer, label_layer = self.kit.pin_layers[layer]

@@ -30,9 +30,13 @@ def _output(path):
     return path
 
 
+def _cell_name(arguments):
+    return arguments.name or os.path.splitext(os.path.basename(arguments.output))[0]
+
+
 def _mirror(arguments):
     kit = Kit(arguments.kit)
-    name = arguments.name or os.path.splitext(os.path.basename(arguments.output))[0]
+    name = _cell_name(arguments)
     mirror = Mirror(kit, ratio=arguments.ratio, w=arguments.w, l=arguments.l, pattern=arguments.pattern,
                     dummies=arguments.dummies, device=arguments.device, name=name)
     schematic = netlist.mirror(kit, arguments.ratio, arguments.w, arguments.l, arguments.pattern, arguments.device, name)
@@ -43,7 +47,7 @@ def _mirror(arguments):
 
 def _mos(arguments):
     kit = Kit(arguments.kit)
-    name = arguments.name or os.path.splitext(os.path.basename(arguments.output))[0]
+    name = _cell_name(arguments)
     cell = Mos(kit, device=arguments.device, w=arguments.w, l=arguments.l, fingers=arguments.fingers, name=name).build()
     schematic = netlist.mos(kit, arguments.device, arguments.w, arguments.l, arguments.fingers, name)
     title = f"{name}: {arguments.device} of {arguments.fingers} fingers on {kit.name}, written by onepair.netlist"
@@ -58,25 +62,24 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     mirror = commands.add_parser("mirror", help="ratioed current mirror")
-    mirror.add_argument("--kit", required=True)
+    _device_arguments(mirror)
     mirror.add_argument("--ratio", required=True, help="input to outputs, such as 1:4 or 1:4:12")
-    mirror.add_argument("--w", type=float, required=True, help="W of one finger in um")
-    mirror.add_argument("--l", type=float, required=True, help="L in um")
     mirror.add_argument("--pattern", default="ABBA", help="ABBA, ABAB or a unit string such as BBABB")
     mirror.add_argument("--dummies", type=int, default=1, help="dummy units at each end of every row")
-    mirror.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
-    mirror.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
-    mirror.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
 
     mos = commands.add_parser("mos", help="one multi-finger device in its guard ring")
-    mos.add_argument("--kit", required=True)
-    mos.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
-    mos.add_argument("--w", type=float, required=True, help="W of one finger in um")
-    mos.add_argument("--l", type=float, required=True, help="L in um")
+    _device_arguments(mos)
     mos.add_argument("--fingers", type=int, default=1)
-    mos.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
-    mos.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
     return top
+
+
+def _device_arguments(command):
+    command.add_argument("--kit", required=True)
+    command.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
+    command.add_argument("--w", type=float, required=True, help="W of one finger in um")
+    command.add_argument("--l", type=float, required=True, help="L in um")
+    command.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
+    command.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
 
 
 def _join_values(argv):

@@ -159,6 +159,17 @@ def _row(start, stop, size, pitch, margin):
     return [first + index * pitch for index in range(count)]
 
 
+def _grown_to_area(box, area, along_x):
+    """The box grown evenly along one axis, on the grid, until it meets a minimum area."""
+    across = box.height() if along_x else box.width()
+    length = box.width() if along_x else box.height()
+    shortfall = area // across + 1 - length
+    if shortfall <= 0:
+        return box
+    grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
+    return box.enlarged(grow, 0) if along_x else box.enlarged(0, grow)
+
+
 def contact_column(layout, cell, x_center, y0, y1):
     """licon, li1, mcon and met1 over a strip of diffusion or tap from y0 to y1.
 
@@ -178,10 +189,7 @@ def contact_column(layout, cell, x_center, y0, y1):
         _box(layout, cell, "mcon", db.Box(x_center - half, y, x_center + half, y + r["ct.1"]))
     metal_half = r["via.1a"] // 2 + r["via.4a"]
     metal = db.Box(x_center - metal_half, mcons[0] - r["m1.5"], x_center + metal_half, mcons[-1] + r["ct.1"] + r["m1.5"])
-    shortfall = r["m1.6"] // metal.width() + 1 - metal.height()
-    if shortfall > 0:
-        grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
-        metal = metal.enlarged(0, grow)
+    metal = _grown_to_area(metal, r["m1.6"], along_x=False)
     _box(layout, cell, "met1", metal)
     return metal
 
@@ -236,10 +244,7 @@ def draw_mos(layout, kind, w, l, fingers, name=None):
     for x in mcons:
         _box(layout, cell, "mcon", db.Box(x, cut_bottom, x + r["ct.1"], cut_top))
     gate_metal = db.Box(mcons[0] - r["m1.5"], cut_bottom - r["m1.4"], mcons[-1] + r["ct.1"] + r["m1.5"], cut_top + r["m1.4"])
-    shortfall = r["m1.6"] // gate_metal.height() + 1 - gate_metal.width()
-    if shortfall > 0:
-        grow = (shortfall + 2 * GRID - 1) // (2 * GRID) * GRID
-        gate_metal = gate_metal.enlarged(grow, 0)
+    gate_metal = _grown_to_area(gate_metal, r["m1.6"], along_x=True)
     _box(layout, cell, "met1", gate_metal)
 
     # source and drain columns

@@ -35,7 +35,6 @@ class Mos:
         # source rail nearest, drain rail below it
         rail = r["via.1a"] + 2 * r["via.4a"]
         landing = r["via.5a"] - r["via.4a"]
-        half = r["via.1a"] // 2
         strips = device.terminals["s"] + device.terminals["d"]
         left = min(strip.left for strip in strips) - landing
         right = max(strip.right for strip in strips) + landing
@@ -47,7 +46,7 @@ class Mos:
             for strip in device.terminals[terminal]:
                 x = strip.center().x
                 cell.draw("met1", db.Box(strip.left, box.bottom - landing, strip.right, strip.bottom))
-                cell.draw("via", db.Box(x - half, box.center().y - half, x + half, box.center().y + half))
+                cell.cut("via", "via.1a", x, box.center().y)
         cell.add_pin("g", "met1", device.terminals["g"][0])
 
         inner = cell.top.bbox().enlarged(self.ring_margin, self.ring_margin)

@@ -78,8 +78,7 @@ class MosArray:
         y_next = 0
         for row in self.rows:
             below, above = self._rail_nets(row)
-            lowest = y_next
-            base = lowest + rail + (len(below) - 1) * rail_pitch + self.rail_gap
+            base = y_next + rail + (len(below) - 1) * rail_pitch + self.rail_gap
             below_y = {}
             above_y = {}
             for k, net in enumerate(below):
@@ -109,12 +108,12 @@ class MosArray:
                     strip = unit.terminals[terminal][0].transformed(trans)
                     bottom, top = below_y[nets[terminal]]
                     cell.draw("met1", db.Box(strip.left, bottom - landing, strip.right, strip.bottom))
-                    self._via(cell, strip.center().x, (bottom + top) // 2)
+                    cell.cut("via", "via.1a", strip.center().x, (bottom + top) // 2)
                 gate = unit.terminals["g"][0].transformed(trans)
                 bottom, top = above_y[nets["g"]]
                 center = gate.center().x
                 cell.draw("met1", db.Box(center - rail // 2, gate.bottom, center + rail // 2, top + landing))
-                self._via(cell, center, (bottom + top) // 2)
+                cell.cut("via", "via.1a", center, (bottom + top) // 2)
 
             row_left = -r["nsd.5a"]
             row_right = (len(units) - 1) * pitch + unit_width + r["nsd.5a"]
@@ -132,7 +131,7 @@ class MosArray:
             spans = [(bottom, top) for name, bottom, top in rails if name == net]
             cell.draw("met1", db.Box(left, min(b for b, _ in spans) - landing, left + rail, max(t for _, t in spans) + landing))
             for bottom, top in spans:
-                self._via(cell, left + rail // 2, (bottom + top) // 2)
+                cell.cut("via", "via.1a", left + rail // 2, (bottom + top) // 2)
             rail_end = left + rail + landing
 
         labelled = set()
@@ -163,7 +162,3 @@ class MosArray:
                 cell.draw("li1", box)
         self.cell = cell
         return cell
-
-    def _via(self, cell, x, y):
-        half = self.kit.rule("via.1a") // 2
-        cell.draw("via", db.Box(x - half, y - half, x + half, y + half))
