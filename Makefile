@@ -5,11 +5,13 @@ VENV := .venv
 BIN := $(VENV)/bin
 SOURCES := $(shell find onepair -name '*.py')
 CONFIGS := prims_sky130
+# the package from this folder, also in a copy that a fault patches
+ONEPAIR := PYTHONPATH=$(CURDIR) $(BIN)/python -m onepair
 
-CELLS := build/mirror.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds \
+CELLS := build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds \
 	build/nmos_multifinger.gds build/pmos_multifinger.gds
 
-.PHONY: all test pytest signoff clean
+.PHONY: all test pytest check signoff clean
 
 all: $(CELLS)
 
@@ -23,29 +25,40 @@ build/.folder:
 	touch $@
 
 build/mirror.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+	$(ONEPAIR) mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+
+build/pair.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(ONEPAIR) pair --kit sky130 --w 8 --l 1 --fingers 4 --quad --ring ptap -o build/pair.gds
 
 # more sizes and forms of the mirror, held to drc, lvs and pex only
 build/mirror_load.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mirror --kit sky130 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
+	$(ONEPAIR) mirror --kit sky130 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
 
 build/mirror_min.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mirror --kit sky130 --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2 -o $@
+	$(ONEPAIR) mirror --kit sky130 --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2 -o $@
 
 build/mirror_three.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mirror --kit sky130 --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0 -o $@
+	$(ONEPAIR) mirror --kit sky130 --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0 -o $@
 
 # the kit's own multi-finger devices, held to drc, lvs and pex only
 build/nmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o $@
+	$(ONEPAIR) mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o $@
 
 build/pmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
-	$(BIN)/onepair mos --kit sky130 --device pmos --w 0.42 --l 0.15 --fingers 3 -o $@
+	$(ONEPAIR) mos --kit sky130 --device pmos --w 0.42 --l 0.15 --fingers 3 -o $@
 
-test: pytest signoff
+test: pytest check signoff
 
 pytest: all
 	$(BIN)/python -m pytest -q
+
+# Centroid and ring checks on every cell. A single device has no matched pair, so
+# it gets the ring check alone. ABAB is plain interdigitation, whose centroids lie
+# apart by design, so the centroid check must fail on mirror_three (status 1).
+check: all
+	$(ONEPAIR) check --kit sky130 build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds
+	$(ONEPAIR) check --kit sky130 --only ring build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds
+	status=0; $(ONEPAIR) check --kit sky130 --only centroid build/mirror_three.gds || status=$$?; test $$status -eq 1
 
 signoff: all
 	scripts/signoff-gate $(CONFIGS)

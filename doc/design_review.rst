@@ -86,7 +86,7 @@ First review
      - 1:1 and 1:3 have no mirror-symmetric string in one row, so the plan's own 1:1 load would miss its centroid check by a full unit pitch. ``--fingers 3 --quad`` asks for 1.5 fingers a quarter, and ratios such as 1:0 or 1:x had no defined result.
      - medium
      - Every count is doubled when more than one is odd. ``quad`` takes only an even finger count. Zero, negative and non-integer ratio entries are refused with an error that names the rule.
-     - ``tests/test_patterns.py`` checks that 1:4 in the ABBA style gives ``BBABB``, that 1:1 gives ``ABBA``, and that 1:3 and 2:3 give a centroid difference of zero computed from the string. ``tests/test_cli.py`` checks that 1:0, 1:x, 1:, -1:4 and ``nokit`` exit with status 2 and leave no file. The ``--fingers 3 --quad`` case comes with the pair in step 2.
+     - ``tests/test_patterns.py`` checks that 1:4 in the ABBA style gives ``BBABB``, that 1:1 gives ``ABBA``, and that 1:3 and 2:3 give a centroid difference of zero computed from the string. ``tests/test_cli.py`` checks that 1:0, 1:x, 1:, -1:4 and ``nokit`` exit with status 2 and leave no file. ``tests/test_pair.py`` and ``tests/test_cli.py`` check that a pair with 3, 1 or 0 fingers is refused with and without ``--quad``, and that ``--fingers 3 --quad`` exits with status 2 and leaves no file.
    * - R10 headroom case
      - The plan first named SG13G2 at 1.08 V as the tightest headroom. SKY130 at 1.62 V, ss and -40 C is tighter and leaves the tail only 0.09 to 0.13 V.
      - medium

@@ -6,7 +6,7 @@ import sys
 
 from . import netlist
 from .kits import Kit, KitError
-from .primitives import Mirror, Mos
+from .primitives import Mirror, Mos, Pair
 from .primitives.patterns import PatternError
 
 
@@ -54,7 +54,19 @@ def _mos(arguments):
     return cell, schematic, title
 
 
-COMMANDS = {"mirror": _mirror, "mos": _mos}
+def _pair(arguments):
+    kit = Kit(arguments.kit)
+    name = _cell_name(arguments)
+    pair = Pair(kit, device=arguments.device, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                quad=arguments.quad, ring=arguments.ring, dummies=arguments.dummies, name=name)
+    schematic = netlist.pair(kit, arguments.device, arguments.w, arguments.l, arguments.fingers, name)
+    cell = pair.build()
+    layout = "cross-quad" if arguments.quad else "one-row"
+    title = f"{name}: {arguments.device} {layout} pair of {arguments.fingers} fingers a device on {kit.name}, written by onepair.netlist"
+    return cell, schematic, title
+
+
+COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair}
 
 
 def parser():
@@ -70,6 +82,13 @@ def parser():
     mos = commands.add_parser("mos", help="one multi-finger device in its guard ring")
     _device_arguments(mos)
     mos.add_argument("--fingers", type=int, default=1)
+
+    pair = commands.add_parser("pair", help="differential pair, one row or cross-quad")
+    _device_arguments(pair)
+    pair.add_argument("--fingers", type=int, required=True, help="fingers of each device, even")
+    pair.add_argument("--quad", action="store_true", help="cross-coupled quad in two rows")
+    pair.add_argument("--ring", help="guard ring, ptap for nmos and ntap for pmos (the default)")
+    pair.add_argument("--dummies", type=int, default=1, help="dummy units at each end of every row")
     return top
 
 
@@ -98,6 +117,9 @@ VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers")
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["check"]:
+        from .checks.__main__ import main as check
+        return check(argv[1:])
     try:
         arguments = parser().parse_args(_join_values(argv))
         cell, schematic, title = COMMANDS[arguments.command](arguments)

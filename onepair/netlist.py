@@ -61,3 +61,14 @@ def mos(kit, device, w, l, fingers, name="mos"):
     lines += mos_lines(kit, device, "M", fingers, {"d": "d", "g": "g", "s": "s"}, w_nm, l_nm, "b")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def pair(kit, device, w, l, fingers, name="pair"):
+    """Subcircuit of a differential pair: device A on d1 and g1, device B on d2 and g2, common source s."""
+    w_nm, l_nm = kit.nm(w, "W"), kit.nm(l, "L")
+    kit.check_size(device, w_nm, l_nm)
+    lines = [f".subckt {name} d1 d2 g1 g2 s b"]
+    lines += mos_lines(kit, device, "A", fingers, {"d": "d1", "g": "g1", "s": "s"}, w_nm, l_nm, "b")
+    lines += mos_lines(kit, device, "B", fingers, {"d": "d2", "g": "g2", "s": "s"}, w_nm, l_nm, "b")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

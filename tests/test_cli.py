@@ -98,3 +98,36 @@ def test_mos_bad_finger_count(tmp_path, fingers, message):
     assert result.stderr.count("\n") == 1
     assert message in result.stderr
     assert os.listdir(tmp_path) == []
+
+
+PAIR = ["pair", "--kit", "sky130", "--w", "8", "--l", "1", "--fingers", "4", "--quad", "--ring", "ptap"]
+
+
+def test_pair_command_writes_gds_and_schematic(tmp_path):
+    result = run(PAIR + ["-o", str(tmp_path / "pair.gds")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["pair.gds", "pair.spice"]
+    assert ".subckt pair d1 d2 g1 g2 s b" in (tmp_path / "pair.spice").read_text()
+
+
+def pair_with(option, value):
+    arguments = list(PAIR)
+    arguments[arguments.index(option) + 1] = value
+    return arguments
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (pair_with("--fingers", "3"), "even finger count"),
+        ([item for item in pair_with("--fingers", "3") if item != "--quad"], "even finger count"),
+        (pair_with("--ring", "ntap"), "not ntap"),
+        (pair_with("--kit", "nokit"), "unknown kit 'nokit'"),
+    ],
+)
+def test_pair_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, message):
+    result = run(arguments + ["-o", str(tmp_path / "pair.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert message in result.stderr
+    assert os.listdir(tmp_path) == []

@@ -24,6 +24,14 @@ class Kit:
         self.rules = self.module.RULES
         self.devices = self.module.DEVICES
         self.taps = self.module.TAPS
+        self.routing = self.module.ROUTING
+        self.vias = self.module.VIAS
+        self.cut_rules = self.module.CUT_RULES
+        self.cuts = self.module.CUTS
+        self.metals = self.module.METALS
+        self.connections = self.module.CONNECTIONS
+        self.mos_layers = self.module.MOS_LAYERS
+        self.ring_layers = self.module.RING_LAYERS
 
     def __repr__(self):
         return f"Kit({self.name!r})"

@@ -78,6 +78,7 @@ RULES = {
     "li.6": 56100,
     "ct.1": 170,
     "ct.2": 190,
+    "ct.4": 0,
     "m1.1": 140,
     "m1.2": 140,
     "m1.4": 30,
@@ -127,6 +128,44 @@ CUT_RULES = {
 }
 
 TAP_WIDTH = 410
+
+# Routing layers: width, spacing and area rules, and preferred direction.
+ROUTING = {
+    "li1": ("li.1", "li.3", "li.6", "vertical"),
+    "met1": ("m1.1", "m1.2", "m1.6", "vertical"),
+    "met2": ("m2.1", "m2.2", "m2.6", "horizontal"),
+    "met3": ("m3.1", "m3.2", "m3.6", "vertical"),
+    "met4": ("m4.1", "m4.2", "m4.4a", "horizontal"),
+}
+
+# Via stack cuts between adjacent routing layers: cut size, and the enclosure by
+# the layer below and the layer above, on every side and on one pair of opposite sides.
+VIAS = {
+    ("li1", "met1"): ("mcon", "ct.1", ("ct.4", "ct.4"), ("m1.4", "m1.5")),
+    ("met1", "met2"): ("via", "via.1a", ("via.4a", "via.5a"), ("m2.4", "m2.5")),
+    ("met2", "met3"): ("via2", "via2.1a", ("via2.4", "via2.5"), ("m3.4", "m3.4")),
+    ("met3", "met4"): ("via3", "via3.1", ("via3.4", "via3.5"), ("m4.3", "m4.3")),
+}
+
+# Conductors joined through cuts, for extraction: (lower, cut, upper).
+CONNECTIONS = [
+    ("poly", "licon", "li1"),
+    ("diff", "licon", "li1"),
+    ("tap", "licon", "li1"),
+    ("li1", "mcon", "met1"),
+    ("met1", "via", "met2"),
+    ("met2", "via2", "met3"),
+    ("met3", "via3", "met4"),
+]
+
+# MOS recognition: a gate is poly over diff, typed by its implant and well.
+MOS_LAYERS = {
+    "nmos": {"implant": "nsdm", "well": None},
+    "pmos": {"implant": "psdm", "well": "nwell"},
+}
+
+# A guard ring in layer order from the tap up, each a continuous layer or a row of cuts.
+RING_LAYERS = [("tap", "continuous"), ("licon", "cuts"), ("li1", "continuous"), ("mcon", "cuts"), ("met1", "continuous")]
 
 
 class Device:

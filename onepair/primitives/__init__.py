@@ -2,5 +2,6 @@ from .guard_ring import GuardRing
 from .mos_array import MosArray
 from .mirror import Mirror
 from .mos import Mos
+from .pair import Pair
 
-__all__ = ["GuardRing", "MosArray", "Mirror", "Mos"]
+__all__ = ["GuardRing", "MosArray", "Mirror", "Mos", "Pair"]

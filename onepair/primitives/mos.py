@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from ..cell import Cell
+from ..route import Router
 from .guard_ring import GuardRing
 from .mos_array import RING_FOR
 
@@ -27,29 +28,36 @@ class Mos:
 
     def build(self):
         kit = self.kit
-        r = kit.rules
         cell = Cell(kit, self.name, {"device": self.device, "w_nm": self.w_nm, "l_nm": self.l_nm, "fingers": self.fingers})
         device = kit.mos(cell.layout, self.device, self.w_nm, self.l_nm, self.fingers, name=f"{self.name}_device")
         cell.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
 
-        # source rail nearest, drain rail below it
-        rail = r["via.1a"] + 2 * r["via.4a"]
-        landing = r["via.5a"] - r["via.4a"]
+        # source track nearest, drain track below it
+        router = Router(cell)
+        for terminal in ("s", "d", "g"):
+            for box in device.terminals[terminal]:
+                router.block(terminal, "met1", box)
         strips = device.terminals["s"] + device.terminals["d"]
-        left = min(strip.left for strip in strips) - landing
-        right = max(strip.right for strip in strips) + landing
-        for k, terminal in enumerate(("s", "d")):
-            top = -self.rail_gap - k * (rail + r["m2.2"])
-            box = db.Box(left, top - rail, right, top)
-            cell.draw("met2", box)
-            cell.add_pin(terminal, "met2", box)
+        edge = min(strip.bottom for strip in strips) - self.rail_gap
+        tracks = router.channel_past("met2", ["s", "d"], edge, -1)
+        for terminal in ("s", "d"):
+            track = tracks[terminal]
+            cuts = []
             for strip in device.terminals[terminal]:
                 x = strip.center().x
-                cell.draw("met1", db.Box(strip.left, box.bottom - landing, strip.right, strip.bottom))
-                cell.cut("via", "via.1a", x, box.center().y)
+                landing = router.via(terminal, x, track.cut, "met1", "met2", [track])
+                router.stub(terminal, "met1", db.Box(strip.left, landing["met1"].bottom, strip.right, strip.bottom))
+                cuts.append(x)
+            low, high = min(cuts), max(cuts)
+            if high == low:
+                low, high = low - track.width, high + track.width
+            cell.add_pin(terminal, "met2", router.wire(terminal, track, low, high))
         cell.add_pin("g", "met1", device.terminals["g"][0])
 
         inner = cell.top.bbox().enlarged(self.ring_margin, self.ring_margin)
         segments = GuardRing(kit, RING_FOR[self.device], inner).draw(cell)
+        for segment in segments:
+            router.block("b", "met1", segment)
+        router.check()
         cell.add_pin("b", "met1", segments[0])
         return cell

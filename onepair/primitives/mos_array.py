@@ -4,6 +4,7 @@ import klayout.db as db
 
 from ..cell import Cell
 from . import patterns
+from ..route import Router
 from .guard_ring import GuardRing
 
 RING_FOR = {"nmos": "ptap", "pmos": "ntap"}
@@ -19,9 +20,10 @@ class MosArray:
 
     rail_gap = 300
     gate_gap = 300
+    spine_gap = 400
     ring_margin = 400
 
-    def __init__(self, kit, device="nmos", w=1.0, l=1.0, pattern="AB", dummies=1, nets=None, body="b", ring=True, name="mos_array"):
+    def __init__(self, kit, device="nmos", w=1.0, l=1.0, pattern="AB", dummies=1, nets=None, body="b", ring=True, currents=None, name="mos_array"):
         self.kit = kit
         self.device = device
         self.w_nm = kit.nm(w, "W")
@@ -39,6 +41,7 @@ class MosArray:
             raise ValueError(f"no nets given for {', '.join(missing)}")
         self.body = body
         self.ring = ring
+        self.currents = dict(currents or {})
         self.name = name
 
     def fingers(self):
@@ -61,35 +64,32 @@ class MosArray:
         r = kit.rules
         cell = Cell(kit, self.name, {"device": self.device, "w_nm": self.w_nm, "l_nm": self.l_nm, "pattern": self.pattern, "dummies": self.dummies, "nets": self.nets})
         layout = cell.layout
+        router = Router(cell)
         unit = kit.mos(layout, self.device, self.w_nm, self.l_nm, 1, name=f"{self.name}_unit")
         unit_width = unit.diffusion.width()
         pitch = unit_width + r["difftap.3"]
-        rail = r["via.1a"] + 2 * r["via.4a"]
-        rail_pitch = rail + r["m2.2"]
-        # wires run on past a via so that two adjacent edges enclose it by via.5a and m2.5
-        landing = r["via.5a"] - r["via.4a"]
         gate_top = unit.terminals["g"][0].top
         implant = "nsdm" if self.device == "nmos" else "psdm"
         li1 = layout.layer(*kit.layers["li1"])
         unit_li = unit.cell.bbox_per_layer(li1)
+        drop = "met1"
+        trunk = "met2"
+        spacing = router.spacing(trunk)
 
-        rails = []
+        trunks = []
         dummies = []
         y_next = 0
         for row in self.rows:
             below, above = self._rail_nets(row)
-            base = y_next + rail + (len(below) - 1) * rail_pitch + self.rail_gap
-            below_y = {}
-            above_y = {}
-            for k, net in enumerate(below):
-                top = base - self.rail_gap - k * rail_pitch
-                below_y[net] = (top - rail, top)
-                rails.append((net, top - rail, top))
-            for k, net in enumerate(above):
-                bottom = base + gate_top + self.gate_gap + k * rail_pitch
-                above_y[net] = (bottom, bottom + rail)
-                rails.append((net, bottom, bottom + rail))
-            y_next = base + gate_top + self.gate_gap + (len(above) - 1) * rail_pitch + rail + r["m1.2"] + 2 * landing
+
+            # source and drain tracks below the row, nearest first
+            below_tracks = router.channel_past(trunk, list(reversed(below)), y_next, 1, self.currents)
+            base = router.extent(below_tracks)[1] + self.rail_gap
+            base = -(-base // kit.grid) * kit.grid
+
+            # gate tracks above it
+            above_tracks = router.channel_past(trunk, above, base + gate_top + self.gate_gap, 1, self.currents)
+            y_next = router.extent(above_tracks)[1] + spacing
 
             units = DUMMY * self.dummies + row + DUMMY * self.dummies
             for index, letter in enumerate(units):
@@ -100,46 +100,61 @@ class MosArray:
                 else:
                     trans = db.Trans(x, base)
                 cell.top.insert(db.CellInstArray(unit.cell.cell_index(), trans))
+                nets = self.nets.get(letter, {"d": self.body, "g": self.body, "s": self.body})
+                for terminal in ("s", "d", "g"):
+                    router.block(nets[terminal], drop, unit.terminals[terminal][0].transformed(trans))
                 if letter == DUMMY:
                     dummies.append(unit_li.transformed(trans))
                     continue
-                nets = self.nets[letter]
                 for terminal in ("s", "d"):
                     strip = unit.terminals[terminal][0].transformed(trans)
-                    bottom, top = below_y[nets[terminal]]
-                    cell.draw("met1", db.Box(strip.left, bottom - landing, strip.right, strip.bottom))
-                    cell.cut("via", "via.1a", strip.center().x, (bottom + top) // 2)
+                    track = below_tracks[nets[terminal]]
+                    x_cut = strip.center().x
+                    landing = router.via(nets[terminal], x_cut, track.cut, drop, trunk, [track])
+                    router.stub(nets[terminal], drop, db.Box(strip.left, landing[drop].bottom, strip.right, strip.bottom))
+                    trunks.append((nets[terminal], track, x_cut))
                 gate = unit.terminals["g"][0].transformed(trans)
-                bottom, top = above_y[nets["g"]]
-                center = gate.center().x
-                cell.draw("met1", db.Box(center - rail // 2, gate.bottom, center + rail // 2, top + landing))
-                cell.cut("via", "via.1a", center, (bottom + top) // 2)
+                track = above_tracks[nets["g"]]
+                x_cut = gate.center().x
+                landing = router.via(nets["g"], x_cut, track.cut, drop, trunk, [track])
+                router.stub(nets["g"], drop, db.Box(landing[drop].left, gate.bottom, landing[drop].right, landing[drop].top))
+                trunks.append((nets["g"], track, x_cut))
 
             row_left = -r["nsd.5a"]
             row_right = (len(units) - 1) * pitch + unit_width + r["nsd.5a"]
             cell.draw(implant, db.Box(row_left, base - r["nsd.5a"], row_right, base + self.w_nm + r["nsd.5a"]))
 
-        # spines join the rails of a net that has more than one
+        # one trunk per net and track, from its first cut to its last
+        runs = {}
+        for net, track, x_cut in trunks:
+            key = (net, track.center)
+            low, high, _ = runs.get(key, (x_cut, x_cut, track))
+            runs[key] = (min(low, x_cut), max(high, x_cut), track)
+
+        # spines to the right join the trunks of a net that has more than one
         array_right = (len(self.rows[0]) + 2 * self.dummies - 1) * pitch + unit_width
-        rail_count = {}
-        for net, _, _ in rails:
-            rail_count[net] = rail_count.get(net, 0) + 1
-        spine_nets = [net for net in dict.fromkeys(net for net, _, _ in rails) if rail_count[net] > 1]
-        rail_end = array_right
-        for k, net in enumerate(spine_nets):
-            left = array_right + self.ring_margin + k * rail_pitch
-            spans = [(bottom, top) for name, bottom, top in rails if name == net]
-            cell.draw("met1", db.Box(left, min(b for b, _ in spans) - landing, left + rail, max(t for _, t in spans) + landing))
-            for bottom, top in spans:
-                cell.cut("via", "via.1a", left + rail // 2, (bottom + top) // 2)
-            rail_end = left + rail + landing
+        count = {}
+        for net, _ in runs:
+            count[net] = count.get(net, 0) + 1
+        spine_nets = [net for net in dict.fromkeys(net for net, _ in runs) if count[net] > 1]
+        spines = router.channel_past(drop, spine_nets, array_right + self.spine_gap, 1, self.currents)
+        for net, spine in spines.items():
+            cuts = []
+            for (name, _), (low, high, track) in list(runs.items()):
+                if name != net:
+                    continue
+                router.via(net, spine.cut, track.cut, drop, trunk, [spine, track])
+                runs[(name, track.center)] = (low, spine.cut, track)
+                cuts.append(track.cut)
+            router.wire(net, spine, min(cuts), max(cuts))
 
         labelled = set()
-        for net, bottom, top in rails:
-            box = db.Box(-landing, bottom, rail_end, top)
-            cell.draw("met2", box)
+        for (net, _), (low, high, track) in runs.items():
+            box = router.wire(net, track, low, high) if high > low else None
+            if box is None:
+                box = router.wire(net, track, low - track.width, high + track.width)
             if net not in labelled:
-                cell.add_pin(net, "met2", box)
+                cell.add_pin(net, trunk, box)
                 labelled.add(net)
 
         if self.device == "pmos":
@@ -151,6 +166,8 @@ class MosArray:
             inner = cell.top.bbox().enlarged(self.ring_margin, self.ring_margin)
             ring = GuardRing(kit, kind, inner, net=self.body)
             segments = ring.draw(cell)
+            for segment in segments:
+                router.block(self.body, "met1", segment)
             cell.add_pin(self.body, "met1", segments[0])
             for box in dummies:
                 if box.center().x < inner.center().x:
@@ -160,5 +177,6 @@ class MosArray:
         else:
             for box in dummies:
                 cell.draw("li1", box)
+        router.check()
         self.cell = cell
         return cell

@@ -26,6 +26,7 @@ The SKY130 primitives are built by these command lines, which the Makefile runs.
 
 ```
 onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
+onepair pair --kit sky130 --w 8 --l 1 --fingers 4 --quad --ring ptap -o build/pair.gds
 onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o build/nmos_multifinger.gds
 ```
 
@@ -64,12 +65,46 @@ whole multiple of the ratio. Dummies are added at both ends of every row, with g
 drain tied to the body. An NMOS mirror sits in a ptap ring and a PMOS one (`--device pmos`) in an
 ntap ring inside its own n-well.
 
+### Pair
+
+| Pin | Meaning |
+|---|---|
+| d1, g1 | drain and gate of device 1 (A) |
+| d2, g2 | drain and gate of device 2 (B) |
+| s | common source |
+| b | body, on the guard ring |
+
+`--fingers` is the finger count of each device, and must be even. With `--quad` the two devices
+are cross-coupled in two rows (AABB over BBAA for four fingers), each quarter holding half of a
+device's fingers, so both centroids fall on the centre of the array in x and y. Without it the
+fingers share one mirror-symmetric row. `--ring` may be left out, since an NMOS pair always gets a
+ptap ring and a PMOS one an ntap ring.
+
+## Checks
+
+Two checks of our own judge what extraction and LVS cannot see, and `make test` runs them on
+every built cell.
+
+```
+onepair check --kit sky130 build/pair.gds build/mirror.gds
+```
+
+The centroid check extracts every MOS finger with KLayout, groups the fingers into devices by
+their gate and drain nets, prints each device's centroid, and fails when two matched devices (same
+type, finger size and source) lie more than one grid step (5 nm) apart in x or y. The ring check
+fails when a guard ring's tap, licon, li1, mcon or met1 does not form one closed loop around the
+devices inside it. A ring with a missing segment is still one net, so LVS passes it. `--only
+centroid` or `--only ring` runs one check. The command exits 1 when a check fails and 2 when a
+file is missing or cannot be read.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | onepair/kits | layer map, rule table and device drawing for each kit |
-| onepair/primitives | unit patterns, guard ring, MOS array, mirror |
+| onepair/primitives | unit patterns, guard ring, MOS array, mirror, pair |
+| onepair/route.py | the router: wires on tracks, via stacks and a spacing check over every net |
+| onepair/checks | the centroid and ring checks |
 | onepair/netlist.py | schematic netlists from cell parameters |
 | benches | ngspice testbenches, one for each bench of the specification |
 | signoff | the configurations, the locked limits and the pending list |
