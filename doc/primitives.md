@@ -19,13 +19,27 @@ pattern symmetric in its source and drain sides too.
 
 ## Wiring
 
-Below each row run the met2 rails of the source and drain nets, and above it the rails of the gate
-nets, one rail for each net at a 0.4 um pitch. Each source or drain strip runs down on met1 to its
-own rail and each gate stub up to its own, with a via there. Every wire runs on 85 nm past its via,
-so that two adjacent edges enclose it by via.5a and m2.5. A net with more than one rail (the
-mirror's `in`, which is both the diode's drain and every gate) is joined by a met1 spine to the
-right of the array. Dummy units have their gate, source and drain tied together on li1 and run on
-li1 to the guard ring, so LVS sees them as shorted devices and drops them.
+Every wire is drawn by the router (`onepair.route`). Each routing layer has tracks at a pitch of
+its minimum width plus its minimum spacing from the rule table (0.28 um on met1 and met2, 0.6 um
+on met3 and met4) and a preferred direction (met1 and met3 vertical, met2 and met4 horizontal).
+A via stack joins any two routing layers from li1 to met4, with each cut and its enclosures taken
+from the kit's via table, and a landing between two cuts grown to the layer's area rule. A net
+given more than 100 uA is drawn at twice the minimum width.
+
+A via landing is 0.26 um wide on met1 and up to 0.28 um on met2, so it reaches past a 0.14 um
+wire into the next track. The router therefore lays minimum-width wires in pairs on adjacent
+tracks, with each cut moved off the track centre so that its landing grows away from the other
+wire. The two wires of a pair face each other at exactly the spacing rule, and pairs are kept
+apart by one empty track. The router records every shape with its net, and the cell fails to
+build when two nets on one layer come closer than the spacing rule.
+
+In a MOS array the source and drain nets of each row run on met2 tracks below it and the gate nets
+on met2 tracks above it. Each source or drain strip drops on met1 to its own track and each gate
+bar rises to its own, with a via there. A net that has tracks in more than one place (the mirror's
+`in`, which is both the diode's drain and every gate, or every net of a two-row pair) is joined by
+a met1 spine on a track to the right of the array. Pins are labelled on the first met2 track of
+each net. Dummy units have their gate, source and drain tied together on li1 and run on li1 to
+the guard ring, so LVS sees them as shorted devices and drops them.
 
 The guard ring is 0.41 um of tap with one row of licons and mcons, on tap, li1 and met1, 0.4 um
 outside everything else. An NMOS array gets a ptap ring and a PMOS array an ntap ring inside an
@@ -35,36 +49,88 @@ n-well that covers the whole cell.
 
 The kit also draws a device of several fingers on one diffusion, with source and drain columns
 alternating from the left and every gate joined by the poly bar. `onepair mos` places one such
-device in its guard ring, with the source rail nearest the device and the drain rail below it,
+device in its guard ring, with the source track nearest the device and the drain track below it,
 and pins d, g, s and b.
 
 ## Mirror
 
 Unit A is the diode and B, C, ... are the outputs. For the README's 1:4 ABBA mirror the row is
-`.BBABB.` (dots are dummies), and the met2 rails below it carry out, in and s.
+`.BBABB.` (dots are dummies).
 
-The results below are from `signoff run signoff/prims_sky130.toml` at commit be85337, in a fresh
-clone by `.ci/run`, with wiring resistance and capacitance extracted (parasitics "rc").
+## Pair
+
+The README's pair has 4 fingers of W 8 um and L 1 um in each device, 32 um2 of gate, in the
+cross-quad `AABB/BBAA` with a dummy at both ends of each row. Both centroids sit at the centre of
+the array. The one-row form (`ABABBABA` for 4 fingers) is centred in x alone, because it has one
+row. An odd finger count has no common-centroid arrangement in either form and is refused.
+
+The offset bench (`benches/pair.sp`) draws a 16 uA tail from the common source, holds both drains
+0.6 V below the supply and the first gate at half the supply, and drives the second gate through
+a high-gain loop until both drains carry the same current. `vos_mv` is the second gate's voltage
+above the first. As a check of its sense, the schematic with one finger of device B deleted gave
++13.5 mV at tt (`signoff sim signoff/prims_sky130.toml pair --corner tt --schematic --samples 0`
+on a copy with `XB4` removed). By hand the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
+inversion (n = 1.3) and more in moderate inversion, where this pair works.
+
+## Checks
+
+The centroid check extracts every MOS finger of a built GDS with KLayout, groups the fingers into
+devices by gate and drain net, and compares the area-weighted gate centroids of every two devices
+of the same type and finger size that share a source. It fails when they differ by more than one
+grid step (5 nm) in x or y. On `mirror_three` (ABAB, 1:4:12, unit string `CCBCCCBCACCBCCCBC`) it
+reports `out1` 0.6700 um right of `in`. By hand, B's units sit at 8.5 unit pitches and A's at 8.0
+from the left, and the pitch is 1.34 um (a 1.07 um island plus difftap.3), so the offset is
+0.5 x 1.34 = 0.67 um. ABAB asks for plain interdigitation, so this failure is expected, and
+`make check` requires it.
+
+The ring check takes every closed loop of tap and checks that licon, li1, mcon and met1 also close
+over it around the same gates. A row of cuts counts as closed when no two neighbouring cuts are
+farther apart than twice the cut width plus the cut spacing, so one missing licon passes but one
+missing mcon (0.55 um gap against 0.53 um) fails. A gate outside every closed loop fails.
+
+| Cell | Centroid | Ring |
+|---|---|---|
+| mirror, pair, mirror_load, mirror_min | pass, offsets 0 | pass |
+| mirror_three | fails by design (ABAB) | pass |
+| nmos_multifinger, pmos_multifinger | not run, one device | pass |
+
+## Faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| quad_finger_swap | the last A and first B of the pair's first row trade places | the centroid check on `pair` |
+| ring_gap | the right segment of every guard ring is left out | the ring check (`make check`) |
+| router_spacing | the router takes 40 nm off every spacing rule | drc (m2.2 on `mirror`) |
+
+## Results
+
+The results below are from `.ci/run` at commit a8894f7 in a fresh clone with an empty HOME,
+pinned to 2 cores, which took 57 s in all. `signoff run signoff/prims_sky130.toml` extracted
+wiring resistance and capacitance (parasitics "rc").
 
 | Cell | Command line | Area (um2) | Wiring (fF) |
 |---|---|---|---|
-| mirror | `mirror --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1` | 96.8 | 13.5 |
-| mirror_load | `mirror --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1` | 175.8 | 42.0 |
-| mirror_min | `mirror --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2` | 86.5 | 14.1 |
-| mirror_three | `mirror --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0` | 144.4 | 27.3 |
-| nmos_multifinger | `mos --device nmos --w 2 --l 0.5 --fingers 4` | 29.9 | 4.4 |
-| pmos_multifinger | `mos --device pmos --w 0.42 --l 0.15 --fingers 3` | 15.4 | 4.7 |
+| mirror | `mirror --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1` | 99.3 | 10.2 |
+| pair | `pair --w 8 --l 1 --fingers 4 --quad --ring ptap` | 368.7 | 44.0 |
+| mirror_load | `mirror --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1` | 181.8 | 38.1 |
+| mirror_min | `mirror --ratio 1:3 --w 0.42 --l 0.15 --pattern ABBB/BBBA --dummies 2` | 94.6 | 10.7 |
+| mirror_three | `mirror --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0` | 147.7 | 23.1 |
+| nmos_multifinger | `mos --device nmos --w 2 --l 0.5 --fingers 4` | 30.4 | 4.2 |
+| pmos_multifinger | `mos --device pmos --w 0.42 --l 0.15 --fingers 3` | 15.8 | 4.6 |
 
-All six pass drc (KLayout and Magic), lvs and pex. Only `mirror` has a bench.
+All seven pass drc (KLayout and Magic), lvs and pex, and the three faults are caught. The wiring
+column is the sum of the extracted capacitors.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| mirror_ratio (%) | -0.019 | -0.016 | -0.023 | -1 to 1 |
-| mirror_ratio_mismatch (%, 40 samples at tt) | -9.09 to 8.70 | | | -1 to 1 (stretch) |
+| mirror_ratio (%) | -0.044 | -0.036 | -0.053 | -1 to 1 |
+| pair_offset (mV, 40 samples at tt, 3 sigma) | -2.67 to 2.64 | | | -6 to 6 |
+| mirror_ratio_mismatch (%, 40 samples at tt, 3 sigma) | -8.33 to 7.70 | | | -1 to 1 (stretch) |
 
-The systematic error comes from the wiring resistance alone, because every unit is drawn alike.
-Mismatch is another matter. With 2 um2 of gate in each finger, the 40 samples give a mean of
--0.2 % and a standard deviation of about 3 %, so the README mirror misses the ratio limit by far
-once mismatch is counted. The locked `mirror_ratio` row judges the systematic error only, and the
-mismatch row is our own stretch row that prints the spread. A mirror that must hold its ratio
-under mismatch needs more gate area in each unit.
+The pair's 40 samples give a mean of -0.02 mV and a standard deviation of 0.89 mV. The mirror's
+systematic error comes from the wiring resistance alone, because every unit is drawn alike.
+Mismatch is another matter. With 2 um2 of gate in each finger the mirror's 40 samples spread by
+about 2.7 % at one sigma, so the README mirror misses the ratio limit by far once mismatch is
+counted. The locked `mirror_ratio` row judges the systematic error only, and the mismatch row is
+our own stretch row that prints the spread. A mirror that must hold its ratio under mismatch
+needs more gate area in each unit.
