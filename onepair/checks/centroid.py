@@ -43,11 +43,12 @@ def fingers(layout, cell, kit):
         return regions[name]
 
     # conductors, with diffusion cut at the gates so that source and drain stay apart
-    diffusion = region("diff") - region("poly")
+    poly, diff = kit.gate_layers
+    diffusion = region(diff) - region(poly)
     conductors = {}
     for lower, cut, upper in kit.connections:
         for name in (lower, cut, upper):
-            conductors.setdefault(name, diffusion if name == "diff" else region(name))
+            conductors.setdefault(name, diffusion if name == diff else region(name))
     for name, conductor in conductors.items():
         l2n.connect(conductor)
     for lower, cut, upper in kit.connections:
@@ -63,7 +64,7 @@ def fingers(layout, cell, kit):
     # one extractor per device type
     wells = {spec["well"] for spec in kit.mos_layers.values() if spec["well"]}
     for kind, spec in kit.mos_layers.items():
-        gate = region("poly") & region("diff") & region(spec["implant"])
+        gate = region(poly) & region(diff) & region(spec["implant"])
         if spec["well"]:
             bulk = region(spec["well"])
             gate &= bulk
@@ -73,7 +74,7 @@ def fingers(layout, cell, kit):
                 gate -= region(well)
         l2n.connect(bulk)
         extractor = db.DeviceExtractorMOS4Transistor(kind)
-        l2n.extract_devices(extractor, {"SD": diffusion, "G": gate, "P": region("poly"), "W": bulk})
+        l2n.extract_devices(extractor, {"SD": diffusion, "G": gate, "P": region(poly), "W": bulk})
     l2n.extract_netlist()
 
     # Two separate nets can carry one label, so a repeated name gets the cluster id appended.
@@ -92,7 +93,7 @@ def fingers(layout, cell, kit):
 
     # The gate terminal shape goes onto poly, in the device abstract's own coordinates.
     internal = l2n.internal_layout()
-    gate_layer = l2n.layer_index(region("poly"))
+    gate_layer = l2n.layer_index(region(poly))
     found = []
     for circuit in l2n.netlist().each_circuit():
         for device in circuit.each_device():

@@ -51,7 +51,8 @@ def run(path, kit, top=None, out=print):
     dbu = layout.dbu
 
     # devices
-    gates = (_region(layout, cell, kit, "poly") & _region(layout, cell, kit, "diff")).merged()
+    poly, diff = kit.gate_layers
+    gates = (_region(layout, cell, kit, poly) & _region(layout, cell, kit, diff)).merged()
     if gates.is_empty():
         raise CheckError(f"{path}: no gate (poly over diff) to check")
 

@@ -31,6 +31,8 @@ class Kit:
         self.metals = self.module.METALS
         self.connections = self.module.CONNECTIONS
         self.mos_layers = self.module.MOS_LAYERS
+        self.gate_layers = self.module.GATE_LAYERS
+        self.tap_width = self.module.TAP_WIDTH
         self.ring_layers = self.module.RING_LAYERS
 
     def __repr__(self):

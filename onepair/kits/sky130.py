@@ -20,6 +20,9 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
+    "rpm": (86, 20),
+    "polyres": (66, 13),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -109,6 +112,13 @@ RULES = {
     "m4.2": 300,
     "m4.3": 65,
     "m4.4a": 240000,
+    "capm.1": 1000,
+    "capm.2a": 840,
+    "capm.3": 140,
+    "capm.4": 140,
+    "capm.5": 140,
+    "capm.8": 140,
+    "capm.11": 1340,
 }
 
 # smallest drawn size of each device, with the rule that sets it
@@ -159,6 +169,7 @@ CONNECTIONS = [
 ]
 
 # MOS recognition: a gate is poly over diff, typed by its implant and well.
+GATE_LAYERS = ("poly", "diff")
 MOS_LAYERS = {
     "nmos": {"implant": "nsdm", "well": None},
     "pmos": {"implant": "psdm", "well": "nwell"},

@@ -14,7 +14,7 @@ class GuardRing:
         self.kit = kit
         self.kind = kind
         self.box = box
-        self.width = width or kit.module.TAP_WIDTH
+        self.width = width or kit.tap_width
         self.net = net
 
     def segments(self):

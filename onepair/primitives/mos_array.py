@@ -69,7 +69,7 @@ class MosArray:
         unit_width = unit.diffusion.width()
         pitch = unit_width + r["difftap.3"]
         gate_top = unit.terminals["g"][0].top
-        implant = "nsdm" if self.device == "nmos" else "psdm"
+        implant = kit.mos_layers[self.device]["implant"]
         li1 = layout.layer(*kit.layers["li1"])
         unit_li = unit.cell.bbox_per_layer(li1)
         drop = "met1"
@@ -157,9 +157,10 @@ class MosArray:
                 cell.add_pin(net, trunk, box)
                 labelled.add(net)
 
-        if self.device == "pmos":
-            well = r["difftap.8"]
-            cell.draw("nwell", cell.top.bbox().enlarged(well, well))
+        well = kit.mos_layers[self.device]["well"]
+        if well:
+            margin = r["difftap.8"]
+            cell.draw(well, cell.top.bbox().enlarged(margin, margin))
 
         if self.ring:
             kind = RING_FOR[self.device]
