@@ -72,3 +72,12 @@ def pair(kit, device, w, l, fingers, name="pair"):
     lines += mos_lines(kit, device, "B", fingers, {"d": "d2", "g": "g2", "s": "s"}, w_nm, l_nm, "b")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def resistor(kit, w, l, name="resistor"):
+    """Subcircuit of one poly resistor: the fixed-width card with its body on b."""
+    w_nm, l_nm = kit.nm(w, "W"), kit.nm(l, "L")
+    kit.check_resistor(w_nm, l_nm)
+    model = kit.resistor_model(w_nm)
+    lines = [f".subckt {name} p n b", f"XR1 p n b {model} l={_um(l_nm)}", f".ends {name}"]
+    return "\n".join(lines) + "\n"

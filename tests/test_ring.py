@@ -64,7 +64,7 @@ def test_closed_ring_passes(sky130, tmp_path, device):
     cell, _ = ringed(sky130, device)
     passed, text = check(cell, tmp_path)
     assert passed, text
-    assert "1 gate(s), tap closed, licon closed, li1 closed, mcon closed, met1 closed" in text
+    assert "1 device(s), tap closed, licon closed, li1 closed, mcon closed, met1 closed" in text
 
 
 def test_missing_side_fails_on_the_tap(sky130, tmp_path):
@@ -73,7 +73,7 @@ def test_missing_side_fails_on_the_tap(sky130, tmp_path):
         carve(cell, name, right_side(guard))
     passed, text = check(cell, tmp_path)
     assert not passed
-    assert failures(text) and all(line.startswith("FAIL tap: gate at") for line in failures(text))
+    assert failures(text) and all(line.startswith("FAIL tap: device at") for line in failures(text))
     assert "inside no closed tap loop; open tap shape at" in text
 
 
@@ -86,7 +86,7 @@ def test_one_grid_gap_fails_on_its_layer(sky130, tmp_path, layer):
     assert not passed
     (line,) = failures(text)
     if layer == "tap":
-        assert line.startswith("FAIL tap: gate at")
+        assert line.startswith("FAIL tap: device at")
     else:
         assert line.startswith(f"FAIL {layer} open on the ring at {um(guard.outer())}")
         assert line.endswith(f"not covered at {um(gap)}")
@@ -151,7 +151,7 @@ def test_device_outside_the_ring_fails(sky130, tmp_path):
     passed, text = check(cell, tmp_path)
     assert not passed
     (line,) = failures(text)
-    assert line.startswith("FAIL tap: gate at (5.") and line.endswith("inside no closed tap loop")
+    assert line.startswith("FAIL tap: device at (5.") and line.endswith("inside no closed tap loop")
 
 
 def test_device_without_ring_fails(sky130, tmp_path):
@@ -160,14 +160,14 @@ def test_device_without_ring_fails(sky130, tmp_path):
     cell.top.insert(db.CellInstArray(drawn.cell.cell_index(), db.Trans()))
     passed, text = check(cell, tmp_path)
     assert not passed
-    assert "0 ring(s), 1 gate(s), 1 failure(s)" in text
+    assert "0 ring(s), 1 device(s), 1 failure(s)" in text
 
 
 def test_two_closed_rings_pass(sky130, tmp_path):
     cell, _ = ringed(sky130, offsets=(0, 5000))
     passed, text = check(cell, tmp_path)
     assert passed, text
-    assert "2 ring(s), 2 gate(s), pass" in text
+    assert "2 ring(s), 2 device(s), pass" in text
 
 
 @pytest.mark.parametrize("broken", [0, 1])
@@ -201,7 +201,7 @@ def test_no_gate(sky130, tmp_path):
     cell = Cell(sky130, "bare")
     GuardRing(sky130, "ptap", db.Box(0, 0, 2000, 2000)).draw(cell)
     path = cell.write(str(tmp_path / "bare.gds"))
-    with pytest.raises(CheckError, match="no gate"):
+    with pytest.raises(CheckError, match="no device"):
         ring.run(path, sky130)
     assert ring.main(["--kit", "sky130", path]) == 2
 
@@ -227,3 +227,18 @@ def test_built_cells_pass(tmp_path):
     for index, cell in enumerate(cells):
         passed, text = check(cell, tmp_path, f"cell{index}.gds")
         assert passed, text
+
+
+def test_resistor_in_its_ring_passes_and_without_it_fails(sky130, tmp_path):
+    from onepair import Resistor
+
+    cell = Resistor(sky130, w=0.35, l=2).build()
+    path = str(tmp_path / "resistor.gds")
+    cell.write(path)
+    assert ring.run(path, sky130, out=lambda line: None)
+
+    bare = Cell(sky130, "bare")
+    bare.top.insert(db.CellInstArray(sky130.resistor(bare.layout, 350, 2000).cell.cell_index(), db.Trans()))
+    path = str(tmp_path / "bare.gds")
+    bare.write(path)
+    assert not ring.run(path, sky130, out=lambda line: None)

@@ -46,15 +46,18 @@ def _gap(uncovered, loop):
 
 
 def run(path, kit, top=None, out=print):
-    """Check every gate in a GDS for a closed guard ring; True when all are enclosed."""
+    """Check every device in a GDS for a closed guard ring; True when all are enclosed."""
     layout, cell = load(path, top)
     dbu = layout.dbu
 
     # devices
-    poly, diff = kit.gate_layers
-    gates = (_region(layout, cell, kit, poly) & _region(layout, cell, kit, diff)).merged()
-    if gates.is_empty():
-        raise CheckError(f"{path}: no gate (poly over diff) to check")
+    devices = db.Region()
+    for first, second in kit.ring_devices:
+        devices += _region(layout, cell, kit, first) & _region(layout, cell, kit, second)
+    devices.merge()
+    if devices.is_empty():
+        kinds = ", ".join(f"{first} over {second}" for first, second in kit.ring_devices)
+        raise CheckError(f"{path}: no device ({kinds}) to check")
 
     # ring layers
     if not kit.ring_layers or kit.ring_layers[0][1] != "continuous":
@@ -73,7 +76,7 @@ def run(path, kit, top=None, out=print):
     failures = []
     for polygon in loops.each():
         loop = db.Region(polygon)
-        inside = gates.inside(loop.holes())
+        inside = devices.inside(loop.holes())
         states = [f"{base} closed"]
 
         # every other layer on the loop's footprint
@@ -88,21 +91,21 @@ def run(path, kit, top=None, out=print):
                 failures.append(f"{name} open on the ring at {_um(polygon.bbox(), dbu)}: not covered at {_um(where, dbu)}")
             else:
                 states.append(f"{name} closed")
-        out(f"ring {_um(polygon.bbox(), dbu)}: {inside.count()} gate(s), " + ", ".join(states))
+        out(f"ring {_um(polygon.bbox(), dbu)}: {inside.count()} device(s), " + ", ".join(states))
 
-    # gates outside every tap loop
+    # devices outside every tap loop
     open_shapes = shapes.with_holes(1, None, True)
     hint = ""
     if not open_shapes.is_empty():
         hint = "; open " + base + " shape at " + ", ".join(_um(polygon.bbox(), dbu) for polygon in open_shapes.each())
-    for polygon in gates.not_inside(loops.holes()).each():
+    for polygon in devices.not_inside(loops.holes()).each():
         center = polygon.bbox().center().to_dtype(dbu)
-        failures.append(f"{base}: gate at ({center.x:.3f}, {center.y:.3f}) um is inside no closed {base} loop{hint}")
+        failures.append(f"{base}: device at ({center.x:.3f}, {center.y:.3f}) um is inside no closed {base} loop{hint}")
 
     for failure in failures:
         out(f"FAIL {failure}")
     verdict = "pass" if not failures else f"{len(failures)} failure(s)"
-    out(f"{path}: {loops.count()} ring(s), {gates.count()} gate(s), {verdict}")
+    out(f"{path}: {loops.count()} ring(s), {devices.count()} device(s), {verdict}")
     return not failures
 
 
@@ -112,7 +115,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = _Parser(prog="python -m onepair.checks.ring", description="Check that every gate is inside a closed guard ring.")
+    parser = _Parser(prog="python -m onepair.checks.ring", description="Check that every device is inside a closed guard ring.")
     parser.add_argument("--kit", required=True, help="process kit, such as sky130")
     parser.add_argument("--top", help="top cell name when the GDS has several")
     parser.add_argument("gds", nargs="+", help="GDS files to check")

@@ -32,6 +32,7 @@ class Kit:
         self.connections = self.module.CONNECTIONS
         self.mos_layers = self.module.MOS_LAYERS
         self.gate_layers = self.module.GATE_LAYERS
+        self.ring_devices = self.module.RING_DEVICES
         self.tap_width = self.module.TAP_WIDTH
         self.ring_layers = self.module.RING_LAYERS
 
@@ -61,6 +62,39 @@ class Kit:
     def mos(self, layout, kind, w_nm, l_nm, fingers=1, name=None):
         self.check_size(kind, w_nm, l_nm)
         return self.module.draw_mos(layout, kind, w_nm, l_nm, fingers, name)
+
+    def check_resistor(self, w_nm, l_nm):
+        widths = self.module.RESISTOR_WIDTHS
+        if w_nm not in widths:
+            allowed = ", ".join(f"{width / 1000:g}" for width in sorted(widths))
+            raise KitError(f"resistor W {w_nm / 1000:g} um is not one of the fixed widths {allowed} um "
+                           f"({widths[min(widths)][0]} to {widths[max(widths)][0]})")
+        rule, minimum = self.module.RESISTOR_L_MIN
+        if l_nm < minimum:
+            raise KitError(f"resistor L {l_nm / 1000:g} um is under the {self.name} minimum of {minimum / 1000:g} um ({rule})")
+
+    def resistor_model(self, w_nm):
+        return self.module.RESISTOR_WIDTHS[w_nm][1]
+
+    def resistor(self, layout, w_nm, l_nm, name=None):
+        self.check_resistor(w_nm, l_nm)
+        return self.module.draw_resistor(layout, w_nm, l_nm, name)
+
+    def check_mim(self, w_nm, l_nm):
+        rule, minimum = self.module.MIM["w_min"]
+        for label, value in (("W", w_nm), ("L", l_nm)):
+            if isinstance(value, bool) or not isinstance(value, int) or value % self.grid:
+                raise KitError(f"MIM {label} {value!r} nm is not a whole number on the {self.grid} nm grid")
+            if value < minimum:
+                raise KitError(f"MIM {label} {value / 1000:g} um is under the {self.name} minimum of {minimum / 1000:g} um ({rule})")
+
+    def mim(self, layout, w_nm, l_nm, name=None):
+        self.check_mim(w_nm, l_nm)
+        return self.module.draw_mim(layout, w_nm, l_nm, name)
+
+    def mim_capacitance(self, w_nm, l_nm):
+        """MIM capacitance in fF at the typical corner, from the kit's model card."""
+        return self.module.mim_capacitance(w_nm, l_nm)
 
     def tap(self, layout, cell, kind, box):
         return self.module.draw_tap(layout, cell, kind, box)

@@ -112,6 +112,19 @@ RULES = {
     "m4.2": 300,
     "m4.3": 65,
     "m4.4a": 240000,
+    "poly.9": 480,
+    "licon.1b": 190,
+    "licon.1c": 2000,
+    "licon.2c": 510,
+    "rpm.1a": 1270,
+    "rpm.1b": 350,
+    "rpm.1c": 690,
+    "rpm.1d": 1410,
+    "rpm.1e": 2850,
+    "rpm.1f": 5730,
+    "rpm.3": 200,
+    "rpm.4": 110,
+    "rpm.5": 95,
     "capm.1": 1000,
     "capm.2a": 840,
     "capm.3": 140,
@@ -119,6 +132,8 @@ RULES = {
     "capm.5": 140,
     "capm.8": 140,
     "capm.11": 1340,
+    "m4.5a": 400,
+    "m4.5b": 400,
 }
 
 # smallest drawn size of each device, with the rule that sets it
@@ -138,6 +153,87 @@ CUT_RULES = {
 }
 
 TAP_WIDTH = 410
+
+# Poly resistor
+
+# sky130_fd_pr__res_high_po at its fixed widths: the width rule, the model and the
+# number of slotted licons that each head must hold (rpm.1g to rpm.1k).
+RESISTOR_WIDTHS = {
+    RULES["rpm.1b"]: ("rpm.1b", "sky130_fd_pr__res_high_po_0p35", 1),
+    RULES["rpm.1c"]: ("rpm.1c", "sky130_fd_pr__res_high_po_0p69", 1),
+    RULES["rpm.1d"]: ("rpm.1d", "sky130_fd_pr__res_high_po_1p41", 2),
+    RULES["rpm.1e"]: ("rpm.1e", "sky130_fd_pr__res_high_po_2p85", 4),
+    RULES["rpm.1f"]: ("rpm.1f", "sky130_fd_pr__res_high_po_5p73", 8),
+}
+
+# Magic takes the contact heads 80 nm into POLYRES at each end and wants the body
+# left between them at least rpm.1b long, so L (the POLYRES length) starts there.
+RESISTOR_L_MIN = ("rpm.1b + 2 x licon.8a", RULES["rpm.1b"] + 2 * RULES["licon.8a"])
+
+
+class PolyResistor:
+    """One drawn poly resistor with its met1 heads (r0 at the bottom, r1 at the top)."""
+
+    def __init__(self, cell, model, w, l, terminals, body, outline):
+        self.cell = cell
+        self.model = model
+        self.w = w
+        self.l = l
+        self.terminals = terminals
+        self.body = body
+        self.outline = outline
+
+    @property
+    def squares(self):
+        return self.l / self.w
+
+
+def draw_resistor(layout, w, l, name=None):
+    """A res_high_po of width `w` and POLYRES length `l` (nm), body from (0, 0) up.
+
+    Each head holds its slotted licons from the POLYRES edge outwards, which is
+    where Magic expects the contact to start.
+    """
+    r = RULES
+    _, model, slots = RESISTOR_WIDTHS[w]
+    cell = layout.create_cell(name or f"res_high_po_w{w}_l{l}")
+
+    # body and heads
+    head = r["licon.1c"] + r["licon.8a"]
+    body = db.Box(0, 0, w, l)
+    poly = db.Box(0, -head, w, l + head)
+    _box(layout, cell, "poly", poly)
+    _box(layout, cell, "polyres", body)
+
+    # implants around the whole poly
+    _box(layout, cell, "psdm", poly.enlarged(r["rpm.4"], r["rpm.4"]))
+    _box(layout, cell, "npc", poly.enlarged(r["rpm.5"], r["rpm.5"]))
+    rpm = poly.enlarged(r["rpm.3"], r["rpm.3"])
+    if rpm.width() < r["rpm.1a"]:
+        grow = (r["rpm.1a"] - rpm.width() + 2 * GRID - 1) // (2 * GRID) * GRID
+        rpm = rpm.enlarged(grow, 0)
+    _box(layout, cell, "rpm", rpm)
+
+    # slotted licons, li1, mcon and met1 on each head
+    used = slots * r["licon.1b"] + (slots - 1) * r["licon.2c"]
+    first = (w - used) // 2 // GRID * GRID
+    columns = [first + index * (r["licon.1b"] + r["licon.2c"]) for index in range(slots)]
+    terminals = {}
+    for terminal, bottom in (("r0", -r["licon.1c"]), ("r1", l)):
+        top = bottom + r["licon.1c"]
+        for x in columns:
+            _box(layout, cell, "licon", db.Box(x, bottom, x + r["licon.1b"], top))
+        li = db.Box(columns[0], bottom, columns[-1] + r["licon.1b"], top).enlarged(r["li.5"], r["li.5"])
+        _box(layout, cell, "li1", li)
+        mcon_pitch = r["ct.1"] + r["ct.2"]
+        for x in _row(li.left, li.right, r["ct.1"], mcon_pitch, r["m1.5"]):
+            for y in _row(li.bottom, li.top, r["ct.1"], mcon_pitch, r["m1.5"]):
+                _box(layout, cell, "mcon", db.Box(x, y, x + r["ct.1"], y + r["ct.1"]))
+        _box(layout, cell, "met1", li)
+        terminals[terminal] = [li]
+
+    return PolyResistor(cell, model, w, l, terminals, body, poly)
+
 
 # Routing layers: width, spacing and area rules, and preferred direction.
 ROUTING = {
@@ -174,6 +270,9 @@ MOS_LAYERS = {
     "nmos": {"implant": "nsdm", "well": None},
     "pmos": {"implant": "psdm", "well": "nwell"},
 }
+
+# Devices that a guard ring must enclose, each where two layers overlap (gates, resistor bodies).
+RING_DEVICES = [("poly", "diff"), ("polyres", "poly")]
 
 # A guard ring in layer order from the tap up, each a continuous layer or a row of cuts.
 RING_LAYERS = [("tap", "continuous"), ("licon", "cuts"), ("li1", "continuous"), ("mcon", "cuts"), ("met1", "continuous")]
@@ -324,3 +423,52 @@ def draw_tap(layout, cell, kind, box):
             c = cut_across[0]
             cut = db.Box(a, c, a + size, c + size) if horizontal else db.Box(c, a, c + size, a + size)
             _box(layout, cell, layer, cut)
+
+
+# MIM capacitor
+
+# sky130_fd_pr__cap_mim_m3_1 as the combined models give it at tt
+# (libs.tech/combined/continuous/models_capacitors.spice with parameters_cap_nom.spice):
+# C = sw_cap_mim_ca (w + sw_cap_mim_dw) (l + sw_cap_mim_dw), w and l in um.
+# The dw term is the card's perimeter part, 0.15 fF for each um of perimeter.
+MIM = {"model": "sky130_fd_pr__cap_mim_m3_1", "area_ff_um2": 2.0, "dw_nm": 150, "w_min": ("capm.1", RULES["capm.1"])}
+
+
+def mim_capacitance(w, l):
+    """Capacitance in fF of a MIM of w by l (nm) at tt."""
+    grow = MIM["dw_nm"]
+    return MIM["area_ff_um2"] * (w + grow) * (l + grow) / 1e6
+
+
+class MimCap:
+    """One drawn MIM: capm over its met3 bottom plate, with the top plate on met4."""
+
+    def __init__(self, cell, model, w, l, terminals, capm):
+        self.cell = cell
+        self.model = model
+        self.w = w
+        self.l = l
+        self.terminals = terminals
+        self.capm = capm
+
+
+def draw_mim(layout, w, l, name=None):
+    """A cap_mim_m3_1 of capm w by l (nm) from (0, 0), via3 over the whole top plate."""
+    r = RULES
+    cell = layout.create_cell(name or f"cap_mim_w{w}_l{l}")
+    capm = db.Box(0, 0, w, l)
+    _box(layout, cell, "capm", capm)
+    bottom = capm.enlarged(r["capm.3"], r["capm.3"])
+    _box(layout, cell, "met3", bottom)
+
+    # top plate contacts
+    size = r["via3.1"]
+    pitch = size + r["via3.2"]
+    for x in _row(0, w, size, pitch, r["capm.4"]):
+        for y in _row(0, l, size, pitch, r["capm.4"]):
+            _box(layout, cell, "via3", db.Box(x, y, x + size, y + size))
+    inset = r["capm.4"] - r["m4.3"]
+    top = capm.enlarged(-inset, -inset)
+    _box(layout, cell, "met4", top)
+
+    return MimCap(cell, MIM["model"], w, l, {"top": [top], "bottom": [bottom]}, capm)

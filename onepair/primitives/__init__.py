@@ -3,5 +3,6 @@ from .mos_array import MosArray
 from .mirror import Mirror
 from .mos import Mos
 from .pair import Pair
+from .resistor import Resistor
 
-__all__ = ["GuardRing", "MosArray", "Mirror", "Mos", "Pair"]
+__all__ = ["GuardRing", "MosArray", "Mirror", "Mos", "Pair", "Resistor"]

@@ -1,0 +1,38 @@
+"""One high-sheet poly resistor in its ptap guard ring."""
+
+import klayout.db as db
+
+from ..cell import Cell
+from .guard_ring import GuardRing
+
+
+class Resistor:
+    """A sky130_fd_pr__res_high_po of fixed width `w` and body length `l` (um), pins p, n and b."""
+
+    ports = ["p", "n", "b"]
+
+    def __init__(self, kit, w=0.69, l=10.0, name="resistor"):
+        self.kit = kit
+        self.w_nm = kit.nm(w, "W")
+        self.l_nm = kit.nm(l, "L")
+        kit.check_resistor(self.w_nm, self.l_nm)
+        self.model = kit.resistor_model(self.w_nm)
+        self.squares = self.l_nm / self.w_nm
+        self.name = name
+
+    def build(self):
+        kit = self.kit
+        parameters = {"w_nm": self.w_nm, "l_nm": self.l_nm, "model": self.model}
+        cell = Cell(kit, self.name, parameters)
+        device = kit.resistor(cell.layout, self.w_nm, self.l_nm, name=f"{self.name}_device")
+        cell.top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
+        cell.add_pin("p", "met1", device.terminals["r0"][0])
+        cell.add_pin("n", "met1", device.terminals["r1"][0])
+
+        # The ring's implant stays psd.2 clear of the resistor's and outside RPM.
+        implant = kit.rule("rpm.4")
+        clear = device.outline.enlarged(implant, implant).enlarged(kit.rule("psd.2"), kit.rule("psd.2"))
+        inner = (clear + device.cell.bbox()).enlarged(kit.rule("psd.5a"), kit.rule("psd.5a"))
+        segments = GuardRing(kit, "ptap", inner).draw(cell)
+        cell.add_pin("b", "met1", segments[0])
+        return cell
