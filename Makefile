@@ -8,8 +8,9 @@ CONFIGS := prims_sky130
 # the package from this folder, also in a copy that a fault patches
 ONEPAIR := PYTHONPATH=$(CURDIR) $(BIN)/python -m onepair
 
-CELLS := build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds build/mirror_three.gds \
-	build/nmos_multifinger.gds build/pmos_multifinger.gds
+CELLS := build/mirror.gds build/pair.gds build/caparray.gds build/mirror_load.gds build/mirror_min.gds \
+	build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds build/resistor.gds \
+	build/resistor_narrow.gds
 
 .PHONY: all test pytest check signoff clean
 
@@ -30,6 +31,9 @@ build/mirror.gds: $(BIN)/onepair $(SOURCES) build/.folder
 build/pair.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) pair --kit sky130 --w 8 --l 1 --fingers 4 --quad --ring ptap -o build/pair.gds
 
+build/caparray.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(ONEPAIR) caparray --kit sky130 --unit 100 --groups 4:4 -o build/caparray.gds
+
 # more sizes and forms of the mirror, held to drc, lvs and pex only
 build/mirror_load.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) mirror --kit sky130 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
@@ -47,17 +51,26 @@ build/nmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
 build/pmos_multifinger.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) mos --kit sky130 --device pmos --w 0.42 --l 0.15 --fingers 3 -o $@
 
+# the high-sheet poly resistor at the width that the references use and at the narrowest
+build/resistor.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(ONEPAIR) resistor --kit sky130 --w 0.69 --l 10 -o $@
+
+build/resistor_narrow.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(ONEPAIR) resistor --kit sky130 --w 0.35 --l 2 -o $@
+
 test: pytest check signoff
 
 pytest: all
 	$(BIN)/python -m pytest -q
 
-# Centroid and ring checks on every cell. A single device has no matched pair, so
-# it gets the ring check alone. ABAB is plain interdigitation, whose centroids lie
-# apart by design, so the centroid check must fail on mirror_three (status 1).
+# Centroid and ring checks on every cell with transistors or a guard ring. A single
+# device has no matched pair, so it gets the ring check alone. ABAB is plain
+# interdigitation, whose centroids lie apart by design, so the centroid check must
+# fail on mirror_three (status 1). The capacitor array has neither.
 check: all
 	$(ONEPAIR) check --kit sky130 build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds
-	$(ONEPAIR) check --kit sky130 --only ring build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds
+	$(ONEPAIR) check --kit sky130 --only ring build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds \
+		build/resistor.gds build/resistor_narrow.gds
 	status=0; $(ONEPAIR) check --kit sky130 --only centroid build/mirror_three.gds || status=$$?; test $$status -eq 1
 
 signoff: all

@@ -56,7 +56,7 @@ First review
      - The ``res_xhigh_po`` card declares about -2.5e-3 per K, but ngspice 45 keeps it flat, so a reference built on it would look steadier over temperature than it is on silicon.
      - medium
      - SKY130 uses ``res_high_po``, whose positive coefficient ngspice does apply and which partly offsets the reference's PTAT rise.
-     - Step 3, with a kit test that the resistor's value moves with temperature. The ref bench at every corner follows in step 5.
+     - ``tests/test_resistor.py`` simulates the drawn W 0.69 um L 10 um ``res_high_po`` at -40, 27 and 125 C and checks that its value rises, that its slope is within 25 % of the card's body coefficient, and that its value at 27 C is within 10 % of a hand value from the sheet and head resistance. The ref bench at every corner follows in step 5.
    * - R4 two homes for M8
      - The op-amp drew M8 in a 1:4:12 array while the reference used M8 as its own diode, so the ``bias`` cell signed off alone was not the one inside the op-amp.
      - high

@@ -2,6 +2,6 @@
 
 from .kits import Kit, KitError, KNOWN_KITS
 from .cell import Cell
-from .primitives import GuardRing, Mirror, Mos, MosArray, Pair, Resistor
+from .primitives import CapArray, GuardRing, Mirror, Mos, MosArray, Pair, Resistor
 
-__all__ = ["Kit", "KitError", "KNOWN_KITS", "Cell", "GuardRing", "MosArray", "Mirror", "Mos", "Pair", "Resistor"]
+__all__ = ["Kit", "KitError", "KNOWN_KITS", "Cell", "CapArray", "GuardRing", "MosArray", "Mirror", "Mos", "Pair", "Resistor"]

@@ -6,7 +6,7 @@ import sys
 
 from . import netlist
 from .kits import Kit, KitError
-from .primitives import Mirror, Mos, Pair
+from .primitives import CapArray, Mirror, Mos, Pair, Resistor
 from .primitives.patterns import PatternError
 
 
@@ -66,7 +66,27 @@ def _pair(arguments):
     return cell, schematic, title
 
 
-COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair}
+def _resistor(arguments):
+    kit = Kit(arguments.kit)
+    name = _cell_name(arguments)
+    cell = Resistor(kit, w=arguments.w, l=arguments.l, name=name).build()
+    schematic = netlist.resistor(kit, arguments.w, arguments.l, name)
+    title = f"{name}: poly resistor W {arguments.w:g} um L {arguments.l:g} um on {kit.name}, written by onepair.netlist"
+    return cell, schematic, title
+
+
+def _caparray(arguments):
+    kit = Kit(arguments.kit)
+    name = _cell_name(arguments)
+    array = CapArray(kit, unit=arguments.unit, groups=arguments.groups, dummies=arguments.dummies, name=name)
+    cell = array.build()
+    schematic = netlist.caparray(array, name)
+    title = (f"{name}: MIM array {array.label()} of {arguments.unit:g} fF units with {arguments.dummies} dummy ring(s) "
+             f"on {kit.name}, written by onepair.netlist")
+    return cell, schematic, title
+
+
+COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair, "resistor": _resistor, "caparray": _caparray}
 
 
 def parser():
@@ -89,7 +109,25 @@ def parser():
     pair.add_argument("--quad", action="store_true", help="cross-coupled quad in two rows")
     pair.add_argument("--ring", help="guard ring, ptap for nmos and ntap for pmos (the default)")
     pair.add_argument("--dummies", type=int, default=1, help="dummy units at each end of every row")
+
+    resistor = commands.add_parser("resistor", help="poly resistor of a fixed width in its guard ring")
+    resistor.add_argument("--kit", required=True)
+    resistor.add_argument("--w", type=float, required=True, help="W in um, one of the kit's fixed widths")
+    resistor.add_argument("--l", type=float, required=True, help="L of the resistor body in um")
+    _output_arguments(resistor)
+
+    caparray = commands.add_parser("caparray", help="unit MIM capacitors about a common centroid")
+    caparray.add_argument("--kit", required=True)
+    caparray.add_argument("--unit", type=float, required=True, help="capacitance of one unit in fF")
+    caparray.add_argument("--groups", required=True, help="units of each top plate, such as 4:4 or 2:4:2")
+    caparray.add_argument("--dummies", type=int, default=1, help="rings of dummy units around the array")
+    _output_arguments(caparray)
     return top
+
+
+def _output_arguments(command):
+    command.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
+    command.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
 
 
 def _device_arguments(command):
@@ -97,8 +135,7 @@ def _device_arguments(command):
     command.add_argument("--device", choices=["nmos", "pmos"], default="nmos")
     command.add_argument("--w", type=float, required=True, help="W of one finger in um")
     command.add_argument("--l", type=float, required=True, help="L in um")
-    command.add_argument("--name", help="top cell and subcircuit name (default: the output's stem)")
-    command.add_argument("-o", "--output", required=True, help="GDS to write; the schematic goes beside it as .spice")
+    _output_arguments(command)
 
 
 def _join_values(argv):
@@ -112,7 +149,7 @@ def _join_values(argv):
     return joined
 
 
-VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers")
+VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers", "--unit", "--groups")
 
 
 def main(argv=None):

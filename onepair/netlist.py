@@ -81,3 +81,18 @@ def resistor(kit, w, l, name="resistor"):
     model = kit.resistor_model(w_nm)
     lines = [f".subckt {name} p n b", f"XR1 p n b {model} l={_um(l_nm)}", f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+def caparray(array, name="caparray"):
+    """Subcircuit of a unit-capacitor array: a line for each unit, top plate first, and the dummies shorted to bot."""
+    kit = array.kit
+    model = kit.mim_model()
+    side = _um(array.side)
+    lines = [f".subckt {name} {' '.join(array.ports)}"]
+    counts = array.counts()
+    for letter in array.letters:
+        net = array.nets[letter]
+        lines += [f"X{letter}{index} {net} bot {model} w={side} l={side}" for index in range(1, counts[letter] + 1)]
+    lines += [f"XD{index} bot bot {model} w={side} l={side}" for index in range(1, array.dummy_count() + 1)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -131,3 +131,59 @@ def test_pair_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, m
     assert result.stderr.count("\n") == 1
     assert message in result.stderr
     assert os.listdir(tmp_path) == []
+
+
+CAPARRAY = ["caparray", "--kit", "sky130", "--unit", "100", "--groups", "4:4", "--dummies", "1"]
+RESISTOR = ["resistor", "--kit", "sky130", "--w", "0.69", "--l", "10"]
+
+
+def changed(command, option, value):
+    arguments = list(command)
+    arguments[arguments.index(option) + 1] = value
+    return arguments
+
+
+def test_caparray_command_writes_gds_and_schematic(tmp_path):
+    result = run(CAPARRAY + ["-o", str(tmp_path / "caparray.gds")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["caparray.gds", "caparray.spice"]
+    text = (tmp_path / "caparray.spice").read_text()
+    assert ".subckt caparray a b bot" in text
+    assert text.count(" bot bot sky130_fd_pr__cap_mim_m3_1 ") == 16
+
+
+def test_resistor_command_writes_gds_and_schematic(tmp_path):
+    result = run(RESISTOR + ["-o", str(tmp_path / "load.gds")], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path)) == ["load.gds", "load.spice"]
+    assert "XR1 p n b sky130_fd_pr__res_high_po_0p69 l=10" in (tmp_path / "load.spice").read_text()
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (changed(CAPARRAY, "--groups", "1:1"), "even counts"),
+        (changed(CAPARRAY, "--unit", "0.1"), "smallest MIM"),
+        (changed(CAPARRAY, "--unit", "nan"), "above zero"),
+        (changed(CAPARRAY, "--kit", "nokit"), "unknown kit 'nokit'"),
+        (changed(CAPARRAY, "--dummies", "-1"), "dummies"),
+        (CAPARRAY[:3] + CAPARRAY[5:], "--unit"),
+        (changed(RESISTOR, "--w", "1.0"), "fixed widths"),
+        (changed(RESISTOR, "--l", "0.1"), "minimum"),
+        (changed(RESISTOR, "--kit", "nokit"), "unknown kit 'nokit'"),
+    ],
+)
+def test_passive_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, message):
+    result = run(arguments + ["-o", str(tmp_path / "passive.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert result.stderr.startswith("onepair: error: ")
+    assert message in result.stderr
+    assert os.listdir(tmp_path) == []
+
+
+def test_caparray_missing_output_folder(tmp_path):
+    result = run(CAPARRAY + ["-o", str(tmp_path / "nofolder" / "caparray.gds")], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert os.listdir(tmp_path) == []

@@ -222,6 +222,7 @@ def test_value_over_temperature(sky130, tmp_path):
                             env=environment, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     value = resistances(result.stdout)
+    print(f"resistor W {w} um L {l} um at tt: " + ", ".join(f"{name} {value[name]:.1f} ohm" for name in TEMPERATURES))
     assert value["cold"] < value["room"] < value["hot"]
 
     # Sheet resistance 325 ohm/sq is sw_sky130_fd_pr__res_high_po_rs in the kit's

@@ -92,6 +92,9 @@ class Kit:
         self.check_mim(w_nm, l_nm)
         return self.module.draw_mim(layout, w_nm, l_nm, name)
 
+    def mim_model(self):
+        return self.module.MIM["model"]
+
     def mim_capacitance(self, w_nm, l_nm):
         """MIM capacitance in fF at the typical corner, from the kit's model card."""
         return self.module.mim_capacitance(w_nm, l_nm)

@@ -1,3 +1,4 @@
+from .caparray import CapArray
 from .guard_ring import GuardRing
 from .mos_array import MosArray
 from .mirror import Mirror
@@ -5,4 +6,4 @@ from .mos import Mos
 from .pair import Pair
 from .resistor import Resistor
 
-__all__ = ["GuardRing", "MosArray", "Mirror", "Mos", "Pair", "Resistor"]
+__all__ = ["CapArray", "GuardRing", "MosArray", "Mirror", "Mos", "Pair", "Resistor"]

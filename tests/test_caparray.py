@@ -1,0 +1,234 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from onepair import CapArray, netlist
+from onepair.primitives.patterns import PatternError
+
+from conftest import flat_region, labels
+
+# SKY130 card sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um^2 over (w + 0.15 um)(l + 0.15 um)
+AREA_FF_UM2 = 2.0
+GROW_UM = 0.15
+
+
+def places(rows):
+    """Positions (column, row) of each letter, bottom row first."""
+    found = {}
+    for row, text in enumerate(rows):
+        for column, letter in enumerate(text):
+            found.setdefault(letter, []).append((column, row))
+    return found
+
+
+# patterns
+
+@pytest.mark.parametrize("groups", ["4:4", "8:8", "2:2", "2:6", "4:2", "2:4:2", "1:2:4"])
+def test_every_group_is_centred(sky130, groups):
+    array = CapArray(sky130, 100, groups)
+    rows = array.rows
+    assert len({len(row) for row in rows}) == 1
+    centre = (Fraction(len(rows[0]) - 1, 2), Fraction(len(rows) - 1, 2))
+    for letter, spots in places(rows).items():
+        centroid = (Fraction(sum(x for x, _ in spots), len(spots)), Fraction(sum(y for _, y in spots), len(spots)))
+        assert centroid == centre, (groups, letter, rows)
+
+
+@pytest.mark.parametrize("groups", ["4:4", "8:8", "2:2", "2:6", "4:2", "2:4:2", "1:2:4"])
+def test_counts_are_the_groups(sky130, groups):
+    array = CapArray(sky130, 100, groups)
+    wanted = [int(count) for count in groups.split(":")]
+    assert array.counts() == {letter: count for letter, count in zip("ABC", wanted)}
+
+
+def test_four_four_is_cross_coupled(sky130):
+    array = CapArray(sky130, 100, (4, 4))
+    assert array.rows == ["ABBA", "BAAB"]
+    assert array.units == "ABBA/BAAB"
+
+    # half turn about the centre
+    rows, columns = len(array.rows), len(array.rows[0])
+    for column, row in places(array.rows)["A"]:
+        assert array.rows[rows - 1 - row][columns - 1 - column] == "B"
+
+
+def test_odd_group_sits_in_the_middle(sky130):
+    row = CapArray(sky130, 100, "1:2:4").rows[0]
+    assert row == row[::-1]
+    assert row[len(row) // 2] == "A"
+
+
+# refusals
+
+@pytest.mark.parametrize(
+    "groups, message",
+    [("1:1", "even counts"), ("3:5", "even counts"), ("1:2:1", "at most one odd group")],
+)
+def test_unbalanced_groups_are_refused(sky130, groups, message):
+    with pytest.raises(ValueError, match=message):
+        CapArray(sky130, 100, groups)
+
+
+@pytest.mark.parametrize("groups, message", [("4", "two or more entries"), ("4:x", "not a positive integer"),
+                                             ("", "two or more entries")])
+def test_garbled_groups_are_refused(sky130, groups, message):
+    with pytest.raises(PatternError, match=message):
+        CapArray(sky130, 100, groups)
+
+
+@pytest.mark.parametrize(
+    "unit, message",
+    [(0.1, "smallest MIM"), (0, "above zero"), (-5, "above zero"), (math.nan, "above zero"),
+     (math.inf, "above zero"), (True, "above zero")],
+)
+def test_bad_unit_is_refused(sky130, unit, message):
+    with pytest.raises(ValueError, match=message):
+        CapArray(sky130, unit, "4:4")
+
+
+@pytest.mark.parametrize("dummies", [-1, 1.5, True])
+def test_bad_dummies_are_refused(sky130, dummies):
+    with pytest.raises(ValueError, match="dummies"):
+        CapArray(sky130, 100, "4:4", dummies=dummies)
+
+
+# unit size
+
+@pytest.mark.parametrize("unit", [5, 100, 500])
+def test_unit_is_met_on_the_grid(sky130, unit):
+    array = CapArray(sky130, unit, "4:4")
+    assert abs(array.unit_capacitance() / unit - 1) < 0.01
+    assert array.side % sky130.grid == 0
+
+    # no neighbour on the grid comes closer
+    error = abs(sky130.mim_capacitance(array.side, array.side) - unit)
+    for side in (array.side - sky130.grid, array.side + sky130.grid):
+        assert abs(sky130.mim_capacitance(side, side) - unit) >= error
+
+
+def test_smallest_unit(sky130):
+    minimum_um = sky130.rule("capm.1") / 1000
+    smallest = 2.645
+    assert smallest == pytest.approx(AREA_FF_UM2 * (minimum_um + GROW_UM) ** 2)
+    assert CapArray(sky130, smallest, "4:4").side == sky130.rule("capm.1")
+    with pytest.raises(ValueError, match=r"smallest MIM \(1 um square, capm\.1\)"):
+        CapArray(sky130, 2.64, "4:4")
+
+
+# layout
+
+def written(kit, tmp_path, dummies):
+    array = CapArray(kit, 100, "4:4", dummies=dummies)
+    path = tmp_path / f"caparray_{dummies}.gds"
+    array.build().write(str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    return array, layout, layout.top_cell()
+
+
+def test_pins_are_labelled_on_metal(sky130, tmp_path):
+    array, layout, top = written(sky130, tmp_path, 1)
+    assert [(pin.name, pin.layer) for pin in array.cell.pins] == [("a", "met4"), ("b", "met4"), ("bot", "met3")]
+    for metal, names in (("met4", ["a", "b"]), ("met3", ["bot"])):
+        pin_layer, label_layer = sky130.pin_layers[metal]
+        found = labels(layout, top, label_layer)
+        assert sorted(found) == names
+        drawn = flat_region(layout, top, sky130.layers[metal])
+        pins = db.Region(top.shapes(layout.layer(*pin_layer)))
+        for name, point in found.items():
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not (probe & drawn).is_empty(), name
+            assert not (probe & pins).is_empty(), name
+
+
+@pytest.mark.parametrize("dummies, total", [(1, 24), (0, 8)])
+def test_every_unit_is_one_square(sky130, tmp_path, dummies, total):
+    array, layout, top = written(sky130, tmp_path, dummies)
+    assert 8 + array.dummy_count() == total
+    capm = flat_region(layout, top, sky130.layers["capm"])
+    assert capm.count() == total
+    for polygon in capm.each():
+        assert polygon.is_box()
+        assert (polygon.bbox().width(), polygon.bbox().height()) == (array.side, array.side)
+
+
+# schematic
+
+def test_netlist_four_four(sky130):
+    array = CapArray(sky130, 100, "4:4")
+    lines = netlist.caparray(array, "caparray").splitlines()
+    assert lines[0] == ".subckt caparray a b bot"
+    assert lines[-1] == ".ends caparray"
+    side = f"w={array.side / 1000:g} l={array.side / 1000:g}"
+    for prefix, net, count in (("XA", "a bot", 4), ("XB", "b bot", 4), ("XD", "bot bot", 16)):
+        found = [line for line in lines if line.startswith(prefix)]
+        assert len(found) == count
+        assert all(f" {net} sky130_fd_pr__cap_mim_m3_1 {side}" in line for line in found)
+    assert len(lines) == 2 + 24
+
+
+def test_netlist_three_groups(sky130):
+    text = netlist.caparray(CapArray(sky130, 100, "2:4:2"), "caparray")
+    assert text.startswith(".subckt caparray a b c bot\n")
+    assert [text.count(f"\nX{letter}") for letter in "ABC"] == [2, 4, 2]
+
+
+# simulation
+
+FREQUENCY = 1e6
+
+
+def capacitances(output):
+    """Femtofarads into each top plate from the deck's echo lines, failing on anything missing."""
+    found = {}
+    for net in ("a", "b"):
+        match = re.search(rf"^c_{net} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+        assert match, f"ngspice printed no c_{net}"
+        found[net] = float(match.group(1))
+    return found
+
+
+@pytest.mark.parametrize("output", ["", "c_a = 400\n", "c_a = 400\nc_b = nan\n"])
+def test_missing_or_garbled_simulation_output_fails(output):
+    with pytest.raises(AssertionError):
+        capacitances(output)
+
+
+def test_array_against_hand_figure(sky130, tmp_path):
+    """Both top plates of 4:4 at 100 fF, from an AC run of the schematic, against the card by hand."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert os.path.isfile(library), library
+
+    array = CapArray(sky130, 100, "4:4")
+    # Plates a and b sit at 0 V, so the current in each source is that plate's own capacitance to bot.
+    measure = "\n".join(f"let c_{net} = 1e15 * imag(i(v{net})) / (2 * pi * {FREQUENCY:g})\necho \"c_{net} = $&c_{net}\""
+                        for net in ("a", "b"))
+    deck = tmp_path / "caparray.sp"
+    deck.write_text(f"Capacitor array against the hand figure\n.lib {library} tt\n{netlist.caparray(array, 'caparray')}"
+                    f"Vbot bot 0 dc 0 ac 1\nVa a 0 0\nVb b 0 0\nXdut a b bot caparray\n"
+                    f".control\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n{measure}\n.endc\n.end\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                            env=environment, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    value = capacitances(result.stdout)
+
+    side_um = array.side / 1000
+    hand = 4 * AREA_FF_UM2 * (side_um + GROW_UM) ** 2
+    assert abs(hand / 400 - 1) < 0.01
+
+    def close(figure):
+        return abs(figure / hand - 1) < 0.01
+
+    assert close(value["a"]) and close(value["b"]), (value, hand)
+
+    # half or double the hand figure would not pass
+    assert not close(hand / 2) and not close(2 * hand)

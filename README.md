@@ -27,11 +27,13 @@ The SKY130 primitives are built by these command lines, which the Makefile runs.
 ```
 onepair mirror --kit sky130 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o build/mirror.gds
 onepair pair --kit sky130 --w 8 --l 1 --fingers 4 --quad --ring ptap -o build/pair.gds
+onepair caparray --kit sky130 --unit 100 --groups 4:4 -o build/caparray.gds
+onepair resistor --kit sky130 --w 0.69 --l 10 -o build/resistor.gds
 onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o build/nmos_multifinger.gds
 ```
 
-The Makefile also builds three more mirrors and a PMOS device, listed in the primitives note
-(`doc/primitives.md`), which are held to DRC, LVS and extraction only.
+The Makefile also builds three more mirrors, a PMOS device and a narrow resistor, listed in the
+primitives note (`doc/primitives.md`), which are held to DRC, LVS and extraction only.
 
 The same cell from Python:
 
@@ -80,6 +82,31 @@ device's fingers, so both centroids fall on the centre of the array in x and y. 
 fingers share one mirror-symmetric row. `--ring` may be left out, since an NMOS pair always gets a
 ptap ring and a PMOS one an ntap ring.
 
+### Capacitor array
+
+| Pin | Meaning |
+|---|---|
+| a, b (c, ...) | top plates of groups A, B, ... on met4 |
+| bot | common bottom plate on met3, and every dummy unit |
+
+`--unit` is the capacitance of one MIM unit in fF at the typical corner, from which a square unit
+is sized on the grid to within 1 %. `--groups` gives the unit count of each top plate. Two equal
+groups in a multiple of four are cross-coupled as ABBA over BAAB, so a half turn maps group A with
+its wiring onto group B and both see the same wiring capacitance. Other counts of two groups must be
+even and are spread about the centre. Three or more groups share one mirror-symmetric row, in which
+at most one group may be odd. `--dummies` rings of dummy units (one by default) surround the array,
+with their top plates tied to `bot`.
+
+### Resistor
+
+| Pin | Meaning |
+|---|---|
+| p, n | the two heads, on met1 |
+| b | body, on the ptap guard ring |
+
+`onepair resistor` draws one `sky130_fd_pr__res_high_po` of a fixed width (0.35, 0.69, 1.41, 2.85
+or 5.73 um) and a body length `--l` of at least 0.51 um.
+
 ## Checks
 
 Two checks of our own judge what extraction and LVS cannot see, and `make test` runs them on
@@ -102,7 +129,7 @@ file is missing or cannot be read.
 | Folder | Contents |
 |---|---|
 | onepair/kits | layer map, rule table and device drawing for each kit |
-| onepair/primitives | unit patterns, guard ring, MOS array, mirror, pair |
+| onepair/primitives | unit patterns, guard ring, MOS array, mirror, pair, capacitor array, resistor |
 | onepair/route.py | the router: wires on tracks, via stacks and a spacing check over every net |
 | onepair/checks | the centroid and ring checks |
 | onepair/netlist.py | schematic netlists from cell parameters |

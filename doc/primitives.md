@@ -72,6 +72,55 @@ above the first. As a check of its sense, the schematic with one finger of devic
 on a copy with `XB4` removed). By hand the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
 inversion (n = 1.3) and more in moderate inversion, where this pair works.
 
+## Capacitor array
+
+Each unit is a square `sky130_fd_pr__cap_mim_m3_1`, capm over its met3 bottom plate with 0.14 um
+of met3 around it (capm.3), and a met4 top plate joined to it by a via3 array held 0.14 um inside
+the capm edge (capm.4). The kit's card gives C = 2.0 fF/um2 (w + 0.15 um)(l + 0.15 um) at tt, so
+the README's 100 fF unit is 6.92 um square (99.97 fF). Units sit 1.55 um apart in x and 0.95 um
+in y, wide enough for the met4 tracks and the wide-metal spacing beside the plates (m4.5a, m4.5b).
+One met3 sheet under the whole array is the common bottom plate `bot`.
+
+For 4:4 the core is ABBA over BAAB with a ring of 16 dummies around it. Group A is wired from a
+bus below the core, each unit through a met4 finger in the column gap on its left, and group B
+from a bus above, through the gap on its right. A half turn about the centre maps every A unit
+with its finger and bus onto a B unit with its finger and bus, so the extracted wiring is the
+same for both plates. The dummy top plates are tied outwards to the sheet, which keeps their
+edges and neighbours like those of the core units.
+
+The ratio bench (`benches/caparray.sp`) drives `bot` with 1 V at 1 MHz, holds both top plates at
+ground through voltage sources, and takes each plate's capacitance from the imaginary part of its
+current. Coupling between the two top plates carries no current, because both sit at ground.
+
+| Figure | Group A | Group B |
+|---|---|---|
+| hand, 4 x 2.0 fF/um2 x (6.92 um + 0.15 um)^2 | 399.9 fF | 399.9 fF |
+| schematic at tt (`tests/test_caparray.py`) | 399.88 fF | 399.88 fF |
+| extracted at tt | 428.24 fF | 428.24 fF |
+
+The 28.36 fF between the last two rows is the extracted met4 wiring over the met3 sheet, four
+pieces of 7.09 fF for each plate.
+
+Other counts are placed as follows. Two unequal or smaller even groups are spread about the
+centre with each row's half-turn image in the same group (2:2 gives AB over BA), so the centroids
+still agree but the wiring is no longer the half-turn image of the other group's. Three or more
+groups share one mirror-symmetric row (2:4:2 gives ABBCCBBA) with nested tracks below it. Odd
+counts of two groups, and more than one odd group among three or more, have no common centroid
+and are refused rather than doubled, because doubling would double the capacitance asked for.
+
+## Resistor
+
+`onepair resistor` draws `sky130_fd_pr__res_high_po` at one of its fixed widths. The body is
+POLYRES under RPM, and each head holds the licon count that its width needs (rpm.1g to rpm.1k).
+L is the POLYRES length between the heads as Magic reads it, at least 0.51 um. The device sits in
+a ptap ring, and its pins are p and n on the heads and b on the ring.
+
+The kit test simulates the README's W 0.69 um L 10 um resistor at tt. The card's sheet resistance
+of 325 ohm/sq over 14.49 squares and one head of 345.8 ohm/sq over 1 um by W + 0.156 um give
+5118.9 ohm by hand, and ngspice gives 5235.4 ohm at 27 C (2.3 % above), 5097.8 ohm at -40 C
+and 5532.1 ohm at 125 C. We use this resistor and not `res_xhigh_po`, because ngspice 45 keeps
+the latter flat over temperature although its card declares a negative coefficient.
+
 ## Checks
 
 The centroid check extracts every MOS finger of a built GDS with KLayout, groups the fingers into
