@@ -153,9 +153,9 @@ missing mcon (0.55 um gap against 0.53 um) fails. A gate outside every closed lo
 
 ## Results
 
-The results below are from `.ci/run` at commit a8894f7 in a fresh clone with an empty HOME,
-pinned to 2 cores, which took 57 s in all. `signoff run signoff/prims_sky130.toml` extracted
-wiring resistance and capacitance (parasitics "rc").
+The results below are from `.ci/run` at commit 172b4d4 in a fresh clone with an empty HOME,
+pinned to 2 cores, which took 67 s in all. `signoff run signoff/prims_sky130.toml` extracted
+wiring resistance and capacitance (parasitics "rc") and ended in SIGNOFF PASS.
 
 | Cell | Command line | Area (um2) | Wiring (fF) |
 |---|---|---|---|
@@ -166,15 +166,23 @@ wiring resistance and capacitance (parasitics "rc").
 | mirror_three | `mirror --ratio 1:4:12 --w 1 --l 0.5 --pattern ABAB --dummies 0` | 147.7 | 23.1 |
 | nmos_multifinger | `mos --device nmos --w 2 --l 0.5 --fingers 4` | 30.4 | 4.2 |
 | pmos_multifinger | `mos --device pmos --w 0.42 --l 0.15 --fingers 3` | 15.8 | 4.6 |
+| caparray | `caparray --unit 100 --groups 4:4` | 1572.0 | 97.2 |
+| resistor | `resistor --w 0.69 --l 10` | 49.2 | 1.5 |
+| resistor_narrow | `resistor --w 0.35 --l 2` | 22.4 | 1.4 |
 
-All seven pass drc (KLayout and Magic), lvs and pex, and the three faults are caught. The wiring
-column is the sum of the extracted capacitors.
+All ten pass drc (KLayout and Magic), lvs and pex, and the three faults are caught. The wiring
+column is the sum of the extracted capacitors; for caparray it holds the dummies' wiring too.
 
 | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | mirror_ratio (%) | -0.044 | -0.036 | -0.053 | -1 to 1 |
 | pair_offset (mV, 40 samples at tt, 3 sigma) | -2.67 to 2.64 | | | -6 to 6 |
+| caparray_ratio (%) | -6e-14 | -6e-14 | -9e-14 | -1 to 1 |
 | mirror_ratio_mismatch (%, 40 samples at tt, 3 sigma) | -8.33 to 7.70 | | | -1 to 1 (stretch) |
+
+Each plate of the capacitor array measures 428.24 fF at tt, 486.28 fF at slow and 374.75 fF at
+fast, the same for A and B to six digits, so the ratio error is round-off. The capacitor row is
+systematic only: no mismatch model of the MIM card is run.
 
 The pair's 40 samples give a mean of -0.02 mV and a standard deviation of 0.89 mV. The mirror's
 systematic error comes from the wiring resistance alone, because every unit is drawn alike.
