@@ -228,6 +228,7 @@ def test_array_against_hand_figure(sky130, tmp_path):
     def close(figure):
         return abs(figure / hand - 1) < 0.01
 
+    print(f"caparray 4:4 at 100 fF, tt: hand {hand:.2f} fF, schematic a {value['a']:.2f} fF, b {value['b']:.2f} fF")
     assert close(value["a"]) and close(value["b"]), (value, hand)
 
     # half or double the hand figure would not pass
