@@ -95,8 +95,11 @@ current. Coupling between the two top plates carries no current, because both si
 | Figure | Group A | Group B |
 |---|---|---|
 | hand, 4 x 2.0 fF/um2 x (6.92 um + 0.15 um)^2 | 399.9 fF | 399.9 fF |
-| schematic at tt (`tests/test_caparray.py`) | 399.88 fF | 399.88 fF |
+| schematic at tt | 399.88 fF | 399.88 fF |
 | extracted at tt | 428.24 fF | 428.24 fF |
+
+The schematic row is from `pytest -s -k hand_figure tests/test_caparray.py` at commit 6e3c320,
+and the extracted row from the `.ci/run` of the Results section.
 
 The 28.36 fF between the last two rows is the extracted met4 wiring over the met3 sheet, four
 pieces of 7.09 fF for each plate.
@@ -118,7 +121,8 @@ a ptap ring, and its pins are p and n on the heads and b on the ring.
 The kit test simulates the README's W 0.69 um L 10 um resistor at tt. The card's sheet resistance
 of 325 ohm/sq over 14.49 squares and one head of 345.8 ohm/sq over 1 um by W + 0.156 um give
 5118.9 ohm by hand, and ngspice gives 5235.4 ohm at 27 C (2.3 % above), 5097.8 ohm at -40 C
-and 5532.1 ohm at 125 C. We use this resistor and not `res_xhigh_po`, because ngspice 45 keeps
+and 5532.1 ohm at 125 C (`pytest -s -k value_over_temperature tests/test_resistor.py` at commit
+6e3c320). We use this resistor and not `res_xhigh_po`, because ngspice 45 keeps
 the latter flat over temperature although its card declares a negative coefficient.
 
 ## Checks
