@@ -1,3 +1,8 @@
+import os
+import re
+import shutil
+import subprocess
+
 import klayout.db as db
 import pytest
 
@@ -18,4 +23,49 @@ def labels(layout, cell, layer):
     for shape in cell.shapes(layout.layer(*layer)).each():
         if shape.is_text():
             found[shape.text.string] = db.Point(shape.text.x, shape.text.y)
+    return found
+
+
+def pin_metals(kit, layout, top, metals):
+    """Metal of each pin label in the top cell, asserting that the label sits on both the drawn metal and its pin shape."""
+    found = {}
+    for metal in metals:
+        pin_layer, label_layer = kit.pin_layers[metal]
+        drawn = flat_region(layout, top, kit.layers[metal])
+        pins = db.Region(top.shapes(layout.layer(*pin_layer)))
+        for name, point in labels(layout, top, label_layer).items():
+            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            assert not (probe & drawn).is_empty(), name
+            assert not (probe & pins).is_empty(), name
+            found[name] = metal
+    return found
+
+
+def sky130_library():
+    """The kit's combined ngspice library, failing when it is not there."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert os.path.isfile(library), library
+    return library
+
+
+def ngspice(deck, folder):
+    """Standard output of one single-threaded batch run of `deck`, failing when ngspice is missing or fails."""
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder,
+                            env=environment, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout
+
+
+def echoed(output, names):
+    """Values of `name = value` lines echoed by a deck, failing on any that is missing or not a number."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+        assert match, f"ngspice printed no {name}"
+        found[name] = float(match.group(1))
     return found

@@ -1,8 +1,4 @@
 import math
-import os
-import re
-import shutil
-import subprocess
 from fractions import Fraction
 
 import klayout.db as db
@@ -11,7 +7,7 @@ import pytest
 from onepair import CapArray, netlist
 from onepair.primitives.patterns import PatternError
 
-from conftest import flat_region, labels
+from conftest import echoed, flat_region, ngspice, pin_metals, sky130_library
 
 # SKY130 card sky130_fd_pr__cap_mim_m3_1 at tt: 2 fF/um^2 over (w + 0.15 um)(l + 0.15 um)
 AREA_FF_UM2 = 2.0
@@ -135,16 +131,7 @@ def written(kit, tmp_path, dummies):
 def test_pins_are_labelled_on_metal(sky130, tmp_path):
     array, layout, top = written(sky130, tmp_path, 1)
     assert [(pin.name, pin.layer) for pin in array.cell.pins] == [("a", "met4"), ("b", "met4"), ("bot", "met3")]
-    for metal, names in (("met4", ["a", "b"]), ("met3", ["bot"])):
-        pin_layer, label_layer = sky130.pin_layers[metal]
-        found = labels(layout, top, label_layer)
-        assert sorted(found) == names
-        drawn = flat_region(layout, top, sky130.layers[metal])
-        pins = db.Region(top.shapes(layout.layer(*pin_layer)))
-        for name, point in found.items():
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            assert not (probe & drawn).is_empty(), name
-            assert not (probe & pins).is_empty(), name
+    assert pin_metals(sky130, layout, top, ["met4", "met3"]) == {"a": "met4", "b": "met4", "bot": "met3"}
 
 
 @pytest.mark.parametrize("dummies, total", [(1, 24), (0, 8)])
@@ -186,12 +173,8 @@ FREQUENCY = 1e6
 
 def capacitances(output):
     """Femtofarads into each top plate from the deck's echo lines, failing on anything missing."""
-    found = {}
-    for net in ("a", "b"):
-        match = re.search(rf"^c_{net} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
-        assert match, f"ngspice printed no c_{net}"
-        found[net] = float(match.group(1))
-    return found
+    value = echoed(output, ["c_a", "c_b"])
+    return {"a": value["c_a"], "b": value["c_b"]}
 
 
 @pytest.mark.parametrize("output", ["", "c_a = 400\n", "c_a = 400\nc_b = nan\n"])
@@ -202,24 +185,17 @@ def test_missing_or_garbled_simulation_output_fails(output):
 
 def test_array_against_hand_figure(sky130, tmp_path):
     """Both top plates of 4:4 at 100 fF, from an AC run of the schematic, against the card by hand."""
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    assert os.path.isfile(library), library
+    library = sky130_library()
 
     array = CapArray(sky130, 100, "4:4")
     # Plates a and b sit at 0 V, so the current in each source is that plate's own capacitance to bot.
     measure = "\n".join(f"let c_{net} = 1e15 * imag(i(v{net})) / (2 * pi * {FREQUENCY:g})\necho \"c_{net} = $&c_{net}\""
                         for net in ("a", "b"))
-    deck = tmp_path / "caparray.sp"
-    deck.write_text(f"Capacitor array against the hand figure\n.lib {library} tt\n{netlist.caparray(array, 'caparray')}"
-                    f"Vbot bot 0 dc 0 ac 1\nVa a 0 0\nVb b 0 0\nXdut a b bot caparray\n"
-                    f".control\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n{measure}\n.endc\n.end\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                            env=environment, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    value = capacitances(result.stdout)
+    deck = (f"Capacitor array against the hand figure\n.lib {library} tt\n{netlist.caparray(array, 'caparray')}"
+            f"Vbot bot 0 dc 0 ac 1\nVa a 0 0\nVb b 0 0\nXdut a b bot caparray\n"
+            f".control\nac lin 1 {FREQUENCY:g} {FREQUENCY:g}\n{measure}\n.endc\n.end\n")
+    output = ngspice(deck, tmp_path)
+    value = capacitances(output)
 
     side_um = array.side / 1000
     hand = 4 * AREA_FF_UM2 * (side_um + GROW_UM) ** 2

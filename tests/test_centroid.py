@@ -3,6 +3,7 @@ import pytest
 
 from onepair import Kit, Mirror
 from onepair.checks import CheckError, centroid, load
+from onepair.checks.__main__ import main as check_command
 
 W, L = 1000, 500
 PITCH = 2000
@@ -162,7 +163,7 @@ def test_nothing_to_judge_is_an_error(sky130, tmp_path, capsys, make, message):
     path = make(sky130, tmp_path)
     with pytest.raises(CheckError, match=message):
         centroid.run(path, sky130, out=lambda line: None)
-    assert centroid.main(["--kit", "sky130", path]) == 2
+    assert check_command(["--only", "centroid", "--kit", "sky130", path]) == 2
     error = capsys.readouterr().err
     assert message in error and len(error.splitlines()) == 1
 
@@ -170,10 +171,10 @@ def test_nothing_to_judge_is_an_error(sky130, tmp_path, capsys, make, message):
 def test_command_exit_codes(sky130, tmp_path, capsys):
     good = draw(tmp_path / "abba.gds", sky130, row("ABBA"))
     bad = draw(tmp_path / "aabb.gds", sky130, row("AABB"))
-    assert centroid.main(["--kit", "sky130", good]) == 0
-    assert centroid.main(["--kit", "sky130", good, bad]) == 1
-    assert centroid.main(["--kit", "nokit", good]) == 2
-    assert centroid.main([good]) == 2
+    assert check_command(["--only", "centroid", "--kit", "sky130", good]) == 0
+    assert check_command(["--only", "centroid", "--kit", "sky130", good, bad]) == 1
+    assert check_command(["--only", "centroid", "--kit", "nokit", good]) == 2
+    assert check_command(["--only", "centroid", good]) == 2
     assert len(capsys.readouterr().err.splitlines()) == 2
 
 

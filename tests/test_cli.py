@@ -11,8 +11,8 @@ def run(arguments, cwd):
     return subprocess.run([sys.executable, "-m", "onepair", *arguments], cwd=cwd, capture_output=True, text=True)
 
 
-def replaced(option, value):
-    arguments = list(README)
+def changed(command, option, value):
+    arguments = list(command)
     arguments[arguments.index(option) + 1] = value
     return arguments
 
@@ -28,17 +28,17 @@ def test_readme_command_writes_gds_and_schematic(tmp_path):
 @pytest.mark.parametrize(
     "arguments, message",
     [
-        (replaced("--kit", "nokit"), "unknown kit 'nokit'"),
-        (replaced("--ratio", "1:"), "ratio"),
-        (replaced("--ratio", "1:0"), "ratio"),
-        (replaced("--ratio", "1:x"), "ratio"),
-        (replaced("--ratio", "-1:4"), "ratio"),
-        (replaced("--w", "0.415"), "difftap.2"),
-        (replaced("--l", "0.145"), "poly.1a"),
-        (replaced("--pattern", "BBAB"), "disagree"),
-        (replaced("--pattern", "ABBB/BBBA"), "disagree"),
-        (replaced("--dummies", "-1"), "dummies"),
-        (replaced("--w", "two"), "--w"),
+        (changed(README, "--kit", "nokit"), "unknown kit 'nokit'"),
+        (changed(README, "--ratio", "1:"), "ratio"),
+        (changed(README, "--ratio", "1:0"), "ratio"),
+        (changed(README, "--ratio", "1:x"), "ratio"),
+        (changed(README, "--ratio", "-1:4"), "ratio"),
+        (changed(README, "--w", "0.415"), "difftap.2"),
+        (changed(README, "--l", "0.145"), "poly.1a"),
+        (changed(README, "--pattern", "BBAB"), "disagree"),
+        (changed(README, "--pattern", "ABBB/BBBA"), "disagree"),
+        (changed(README, "--dummies", "-1"), "dummies"),
+        (changed(README, "--w", "two"), "--w"),
     ],
 )
 def test_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, message):
@@ -135,12 +135,6 @@ def test_pair_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, m
 
 CAPARRAY = ["caparray", "--kit", "sky130", "--unit", "100", "--groups", "4:4", "--dummies", "1"]
 RESISTOR = ["resistor", "--kit", "sky130", "--w", "0.69", "--l", "10"]
-
-
-def changed(command, option, value):
-    arguments = list(command)
-    arguments[arguments.index(option) + 1] = value
-    return arguments
 
 
 def test_caparray_command_writes_gds_and_schematic(tmp_path):

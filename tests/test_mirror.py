@@ -4,7 +4,7 @@ import pytest
 from onepair import GuardRing, Kit, Mirror, Mos, netlist
 from onepair.primitives import patterns
 
-from conftest import flat_region, labels
+from conftest import flat_region, pin_metals
 
 
 def readme_mirror(sky130):
@@ -30,16 +30,7 @@ def test_units_and_ports(sky130):
 
 def test_every_pin_is_labelled_on_metal_in_the_top_cell(built):
     kit, layout, top = built
-    found = {}
-    for metal in ("met1", "met2"):
-        pin_layer, label_layer = kit.pin_layers[metal]
-        drawn = flat_region(layout, top, kit.layers[metal])
-        pins = db.Region(top.shapes(layout.layer(*pin_layer)))
-        for name, point in labels(layout, top, label_layer).items():
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            assert not (probe & drawn).is_empty(), name
-            assert not (probe & pins).is_empty(), name
-            found[name] = metal
+    found = pin_metals(kit, layout, top, ["met1", "met2"])
     assert found == {"in": "met2", "out": "met2", "s": "met2", "b": "met1"}
 
 

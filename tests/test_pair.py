@@ -4,7 +4,7 @@ import pytest
 from onepair import Pair, netlist
 from onepair.primitives import patterns
 
-from conftest import flat_region, labels
+from conftest import flat_region, pin_metals
 
 
 def readme_pair(kit, **changes):
@@ -67,16 +67,7 @@ def built(tmp_path_factory, sky130):
 
 def test_every_pin_is_labelled_on_metal(built, sky130):
     layout, top = built
-    found = {}
-    for metal in ("met1", "met2"):
-        pin_layer, label_layer = sky130.pin_layers[metal]
-        drawn = flat_region(layout, top, sky130.layers[metal])
-        pins = db.Region(top.shapes(layout.layer(*pin_layer)))
-        for name, point in labels(layout, top, label_layer).items():
-            probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-            assert not (probe & drawn).is_empty(), name
-            assert not (probe & pins).is_empty(), name
-            found[name] = metal
+    found = pin_metals(sky130, layout, top, ["met1", "met2"])
     assert sorted(found) == sorted(Pair.ports)
     assert found["b"] == "met1"
 

@@ -1,14 +1,9 @@
-import os
-import re
-import shutil
-import subprocess
-
 import klayout.db as db
 import pytest
 
 from onepair import KitError, Resistor, netlist
 
-from conftest import flat_region, labels
+from conftest import echoed, flat_region, labels, ngspice, pin_metals, sky130_library
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 LICONS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
@@ -147,15 +142,8 @@ def test_ring_over_substrate(sky130, tmp_path):
 
 def test_pins_are_labelled_on_metal(sky130, tmp_path):
     layout, top = built(sky130, tmp_path, 0.69, 10)
-    pin_layer, label_layer = sky130.pin_layers["met1"]
-    drawn = flat_region(layout, top, sky130.layers["met1"])
-    pins = db.Region(top.shapes(layout.layer(*pin_layer)))
-    found = labels(layout, top, label_layer)
-    assert sorted(found) == sorted(Resistor.ports)
-    for name, point in found.items():
-        probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        assert not (probe & drawn).is_empty(), name
-        assert not (probe & pins).is_empty(), name
+    assert sorted(pin_metals(sky130, layout, top, ["met1"])) == sorted(Resistor.ports)
+    found = labels(layout, top, sky130.pin_layers["met1"][1])
 
     # p on the lower head, n on the upper one, b on the ring
     polyres = region(sky130, layout, top, "polyres").bbox()
@@ -186,12 +174,8 @@ TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
 
 def resistances(output):
     """Ohms at each temperature from the deck's echo lines, failing on anything missing."""
-    found = {}
-    for name in TEMPERATURES:
-        match = re.search(rf"^r_{name} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
-        assert match, f"ngspice printed no r_{name}"
-        found[name] = float(match.group(1))
-    return found
+    value = echoed(output, [f"r_{name}" for name in TEMPERATURES])
+    return {name: value[f"r_{name}"] for name in TEMPERATURES}
 
 
 @pytest.mark.parametrize("output", ["", "r_cold = 5000\nr_room = 5100\n", "r_cold = 5000\nr_room = nan\nr_hot = 5200\n"])
@@ -202,10 +186,7 @@ def test_missing_or_garbled_simulation_output_fails(output):
 
 def test_value_over_temperature(sky130, tmp_path):
     """The drawn W 0.69 um L 10 um resistor at tt, against a hand value from the card."""
-    assert shutil.which("ngspice"), "ngspice is not on the PATH"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    assert os.path.isfile(library), library
+    library = sky130_library()
 
     layout, top = built(sky130, tmp_path, 0.69, 10)
     body = region(sky130, layout, top, "polyres").bbox()
@@ -214,14 +195,10 @@ def test_value_over_temperature(sky130, tmp_path):
 
     runs = "\n".join(f"option temp={temp}\nop\nlet r_{name} = v(p) / 1e-6\necho \"r_{name} = $&r_{name}\""
                      for name, temp in TEMPERATURES.items())
-    deck = tmp_path / "resistor.sp"
-    deck.write_text(f"Resistor over temperature\n.lib {library} tt\n{netlist.resistor(sky130, w, l)}"
-                    f"I1 0 p 1u\nXdut p 0 0 resistor\n.control\n{runs}\n.endc\n.end\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
-                            env=environment, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    value = resistances(result.stdout)
+    deck = (f"Resistor over temperature\n.lib {library} tt\n{netlist.resistor(sky130, w, l)}"
+            f"I1 0 p 1u\nXdut p 0 0 resistor\n.control\n{runs}\n.endc\n.end\n")
+    output = ngspice(deck, tmp_path)
+    value = resistances(output)
     print(f"resistor W {w} um L {l} um at tt: " + ", ".join(f"{name} {value[name]:.1f} ohm" for name in TEMPERATURES))
     assert value["cold"] < value["room"] < value["hot"]
 

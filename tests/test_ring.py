@@ -3,6 +3,7 @@ import pytest
 
 from onepair import Cell, GuardRing, Kit, Mirror, Mos
 from onepair.checks import CheckError, ring
+from onepair.checks.__main__ import main as check_command
 from onepair.primitives.mos_array import RING_FOR
 
 MARGIN = 400
@@ -184,7 +185,7 @@ def test_missing_file(sky130, tmp_path):
     path = str(tmp_path / "absent.gds")
     with pytest.raises(CheckError):
         ring.run(path, sky130)
-    assert ring.main(["--kit", "sky130", path]) == 2
+    assert check_command(["--only", "ring", "--kit", "sky130", path]) == 2
 
 
 def test_garbled_file(sky130, tmp_path, capsys):
@@ -192,7 +193,7 @@ def test_garbled_file(sky130, tmp_path, capsys):
     path.write_text("not a layout\n")
     with pytest.raises(CheckError):
         ring.run(str(path), sky130)
-    assert ring.main(["--kit", "sky130", str(path)]) == 2
+    assert check_command(["--only", "ring", "--kit", "sky130", str(path)]) == 2
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "Traceback" not in error
 
@@ -203,7 +204,7 @@ def test_no_gate(sky130, tmp_path):
     path = cell.write(str(tmp_path / "bare.gds"))
     with pytest.raises(CheckError, match="no device"):
         ring.run(path, sky130)
-    assert ring.main(["--kit", "sky130", path]) == 2
+    assert check_command(["--only", "ring", "--kit", "sky130", path]) == 2
 
 
 def test_command_exit_codes(sky130, tmp_path):
@@ -212,10 +213,10 @@ def test_command_exit_codes(sky130, tmp_path):
     carve(bad, "met1", slit(right_side(guard)))
     good_path = good.write(str(tmp_path / "good.gds"))
     bad_path = bad.write(str(tmp_path / "bad.gds"))
-    assert ring.main(["--kit", "sky130", good_path]) == 0
-    assert ring.main(["--kit", "sky130", good_path, bad_path]) == 1
-    assert ring.main(["--kit", "nokit", good_path]) == 2
-    assert ring.main(["--kit", "sky130"]) == 2
+    assert check_command(["--only", "ring", "--kit", "sky130", good_path]) == 0
+    assert check_command(["--only", "ring", "--kit", "sky130", good_path, bad_path]) == 1
+    assert check_command(["--only", "ring", "--kit", "nokit", good_path]) == 2
+    assert check_command(["--only", "ring", "--kit", "sky130"]) == 2
 
 
 def test_built_cells_pass(tmp_path):

@@ -1,14 +1,11 @@
 """Centroid check: matched MOS devices must share one finger centroid to within a grid step."""
 
-import argparse
-import sys
 from collections import namedtuple
 from fractions import Fraction
 
 import klayout.db as db
 
 from . import CheckError, load
-from ..kits import Kit, KitError
 
 Finger = namedtuple("Finger", "kind gate nets w l area x y")
 Device = namedtuple("Device", "name kind gate drain nets size fingers x y")
@@ -176,31 +173,3 @@ def run(path, kit, top=None, out=print):
         passed = passed and good
         out(f"  {pair.second.name} - {pair.first.name}: dx {float(pair.dx) / 1000:+.4f} um, dy {float(pair.dy) / 1000:+.4f} um, {'pass' if good else 'FAIL'}")
     return passed
-
-
-class UsageError(Exception):
-    pass
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise UsageError(message)
-
-
-def main(argv=None):
-    parser = Parser(prog="python -m onepair.checks.centroid", description="Centroid offsets of matched MOS devices.")
-    parser.add_argument("--kit", required=True)
-    parser.add_argument("--top")
-    parser.add_argument("gds", nargs="+")
-    try:
-        arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
-        kit = Kit(arguments.kit)
-        results = [run(path, kit, arguments.top) for path in arguments.gds]
-    except (UsageError, KitError, CheckError) as error:
-        print(f"centroid: error: {error}", file=sys.stderr)
-        return 2
-    return 0 if all(results) else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

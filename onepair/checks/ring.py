@@ -1,11 +1,7 @@
 """Guard-ring continuity check, ring by ring, on each of the kit's ring layers."""
 
-import argparse
-import sys
-
 import klayout.db as db
 
-from ..kits import Kit, KitError
 from . import CheckError, load
 
 # Width and spacing rules of ring cuts that the kit's cut table leaves out.
@@ -107,27 +103,3 @@ def run(path, kit, top=None, out=print):
     verdict = "pass" if not failures else f"{len(failures)} failure(s)"
     out(f"{path}: {loops.count()} ring(s), {devices.count()} device(s), {verdict}")
     return not failures
-
-
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise CheckError(message)
-
-
-def main(argv=None):
-    parser = _Parser(prog="python -m onepair.checks.ring", description="Check that every device is inside a closed guard ring.")
-    parser.add_argument("--kit", required=True, help="process kit, such as sky130")
-    parser.add_argument("--top", help="top cell name when the GDS has several")
-    parser.add_argument("gds", nargs="+", help="GDS files to check")
-    try:
-        args = parser.parse_args(argv)
-        kit = Kit(args.kit)
-        passed = [run(path, kit, args.top) for path in args.gds]
-    except (CheckError, KitError) as error:
-        print(f"ring: {error}", file=sys.stderr)
-        return 2
-    return 0 if all(passed) else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

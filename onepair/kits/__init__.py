@@ -80,8 +80,12 @@ class Kit:
         self.check_resistor(w_nm, l_nm)
         return self.module.draw_resistor(layout, w_nm, l_nm, name)
 
+    def mim_minimum(self):
+        """Smallest MIM side in nm, with the rule that sets it."""
+        return self.module.MIM["w_min"]
+
     def check_mim(self, w_nm, l_nm):
-        rule, minimum = self.module.MIM["w_min"]
+        rule, minimum = self.mim_minimum()
         for label, value in (("W", w_nm), ("L", l_nm)):
             if isinstance(value, bool) or not isinstance(value, int) or value % self.grid:
                 raise KitError(f"MIM {label} {value!r} nm is not a whole number on the {self.grid} nm grid")
