@@ -69,7 +69,7 @@ The offset bench (`benches/pair.sp`) draws a 16 uA tail from the common source, 
 a high-gain loop until both drains carry the same current. `vos_mv` is the second gate's voltage
 above the first. As a check of its sense, the schematic with one finger of device B deleted gave
 +13.5 mV at tt (`signoff sim signoff/prims_sky130.toml pair --corner tt --schematic --samples 0`
-on a copy with `XB4` removed). By hand the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
+at commit 9b12020, on a copy of the built schematic with `XB4` removed). By hand the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
 inversion (n = 1.3) and more in moderate inversion, where this pair works.
 
 ## Capacitor array
@@ -131,7 +131,7 @@ The centroid check extracts every MOS finger of a built GDS with KLayout, groups
 devices by gate and drain net, and compares the area-weighted gate centroids of every two devices
 of the same type and finger size that share a source. It fails when they differ by more than one
 grid step (5 nm) in x or y. On `mirror_three` (ABAB, 1:4:12, unit string `CCBCCCBCACCBCCCBC`) it
-reports `out1` 0.6700 um right of `in`. By hand, B's units sit at 8.5 unit pitches and A's at 8.0
+reports `out1` 0.6700 um right of `in` (`make check` in `.ci/run` at commit 9b12020). By hand, B's units sit at 8.5 unit pitches and A's at 8.0
 from the left, and the pitch is 1.34 um (a 1.07 um island plus difftap.3), so the offset is
 0.5 x 1.34 = 0.67 um. ABAB asks for plain interdigitation, so this failure is expected, and
 `make check` requires it.
