@@ -4,20 +4,21 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 SOURCES := $(shell find onepair -name '*.py')
-CONFIGS := prims_sky130 prims_sg13g2
+CONFIGS := prims_sky130 prims_sg13g2 bias_sky130 bias_sg13g2
 # the package from this folder, also in a copy that a fault patches
 ONEPAIR := PYTHONPATH=$(CURDIR) $(BIN)/python -m onepair
 
 CELLS := build/mirror.gds build/pair.gds build/caparray.gds build/mirror_load.gds build/mirror_min.gds \
 	build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds build/resistor.gds \
-	build/resistor_narrow.gds
+	build/resistor_narrow.gds build/bias.gds
 
 SG13G2_CELLS := build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/caparray.gds build/sg13g2/caparray_three.gds \
 	build/sg13g2/mirror_load.gds build/sg13g2/resistor.gds build/sg13g2/nmos.gds build/sg13g2/pmos.gds \
 	build/sg13g2/nmos_min.gds build/sg13g2/pmos_min.gds build/sg13g2/nmos_pcell.gds build/sg13g2/pmos_pcell.gds \
-	build/sg13g2/cmim.gds build/sg13g2/cmim_pcell.gds
+	build/sg13g2/cmim.gds build/sg13g2/cmim_pcell.gds build/sg13g2/bias.gds
 
-.PHONY: all sky130 sg13g2 test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices clean
+.PHONY: all sky130 sg13g2 test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices \
+	bias-resistor-table clean
 
 all: sky130 sg13g2
 
@@ -71,6 +72,12 @@ build/resistor.gds: $(BIN)/onepair $(SOURCES) build/.folder
 build/resistor_narrow.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) resistor --kit sky130 --w 0.35 --l 2 -o $@
 
+# the bias reference at 4 uA, its resistor read from the kit's table
+BIAS_TABLES := onepair/blocks/data/bias_resistor_sky130.csv onepair/blocks/data/bias_resistor_sg13g2.csv
+
+build/bias.gds: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) build/.folder
+	$(ONEPAIR) bias --kit sky130 --i 4 -o $@
+
 # SG13G2: the same command lines with --kit ihp-sg13g2, one folder for the kit
 build/sg13g2/mirror.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 	$(ONEPAIR) mirror --kit ihp-sg13g2 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o $@
@@ -95,6 +102,9 @@ build/sg13g2/nmos.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 
 build/sg13g2/pmos.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 	$(ONEPAIR) mos --kit ihp-sg13g2 --device pmos --w 2 --l 1 --fingers 2 -o $@
+
+build/sg13g2/bias.gds: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) build/sg13g2/.folder
+	$(ONEPAIR) bias --kit ihp-sg13g2 --i 4 -o $@
 
 # the narrowest finger at the shortest gate
 build/sg13g2/nmos_min.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
@@ -130,13 +140,14 @@ pytest: all
 check: check-sky130 check-sg13g2 lvs-sg13g2
 
 check-sky130: sky130
-	$(ONEPAIR) check --kit sky130 build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds
+	$(ONEPAIR) check --kit sky130 build/mirror.gds build/pair.gds build/mirror_load.gds build/mirror_min.gds build/bias.gds
 	$(ONEPAIR) check --kit sky130 --only ring build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds \
 		build/resistor.gds build/resistor_narrow.gds
 	status=0; $(ONEPAIR) check --kit sky130 --only centroid build/mirror_three.gds || status=$$?; test $$status -eq 1
 
 check-sg13g2: sg13g2
-	$(ONEPAIR) check --kit ihp-sg13g2 build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/mirror_load.gds
+	$(ONEPAIR) check --kit ihp-sg13g2 build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/mirror_load.gds \
+		build/sg13g2/bias.gds
 	$(ONEPAIR) check --kit ihp-sg13g2 --only ring build/sg13g2/resistor.gds build/sg13g2/nmos.gds build/sg13g2/pmos.gds \
 		build/sg13g2/nmos_min.gds build/sg13g2/pmos_min.gds build/sg13g2/nmos_pcell.gds build/sg13g2/pmos_pcell.gds
 	$(ONEPAIR) check --kit ihp-sg13g2 --only latchup --only wide_spacing $(SG13G2_CELLS)
@@ -155,6 +166,12 @@ signoff: all
 # built both ways, signed off, extracted and simulated, and the tables there are rewritten.
 study-sg13g2-devices: $(BIN)/onepair
 	PYTHONPATH=$(CURDIR) $(BIN)/python doc/studies/sg13g2_devices/study.py
+
+# The table of resistor length against reference current that the bias builder reads,
+# from ngspice runs of the extracted cell at the typical corner. Run by hand after a
+# change to the reference's devices, and committed.
+bias-resistor-table: $(BIN)/onepair
+	$(BIN)/python scripts/bias-resistor-table --jobs 2
 
 clean:
 	rm -rf build

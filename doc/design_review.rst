@@ -192,6 +192,51 @@ Six more findings came after the second reading and keep the review's numbering.
      - The mirror pole and its zero are computed at each corner and enter the UGF and the phase margin.
      - Step 6, in the same table of equations against ngspice, with one row whose load is W 40 L 4.
 
+Bias reference findings
+-----------------------
+
+The review's findings R21 to R26 concern the bias reference, which step 5 built. Each failing case is the review's own, from its ngspice runs of the reference. The entries under "Covered by" name our tests and signoff configurations, and the figures there come from the runs named in the section Runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21 R from the weak-inversion formula
+     - At the sizes the review tried, the voltage across R was 50 mV on SKY130 and 62 mV on SG13G2 rather than the 36 to 45 mV of n UT ln 4, so an R from that formula gave 4.60 uA and 6.17 uA where 4 uA was wanted.
+     - high
+     - The builder reads the resistor length for the wanted current from a table per kit, which ``scripts/bias-resistor-table`` writes from the ref bench on the extracted cell at the typical corner over 3 to 100 um of resistor. The ref bench's design value is that typical current.
+     - The binding row ``design_current`` of ``bias_sky130`` and ``bias_sg13g2`` holds ``ref.iref_dev_pct`` within 1 % at tt. ``tests/test_bias.py`` runs the ref bench on the schematic at tt on both kits, holds the current within 2 % of 4 uA, and holds it within 5 % of the voltage across R over the table's R, whose value agrees within 5 % with a hand value from each card's sheet and contact resistance. The table reader's tests take a current just outside each end, a missing table and seven garbled ones.
+   * - R22 corner factor and the legs left out
+     - ``fast_hot`` gave 1.48 and 1.67 times the typical current and slow-cold 0.70 and 0.63. The budget left out the start-up's sense copy and the SG13G2 cascode leg.
+     - high
+     - The cell has both legs, a quarter of the reference each. ``scripts/bias-corner-table`` writes the current and its factor against tt at every corner of the configuration, slow-cold included, from the ref bench on the extracted cell, into ``onepair/blocks/data/bias_corners_KIT.csv`` for the sizing.
+     - The corner tables, and ``tests/test_bias_corner_table.py`` (a hand factor, a missing or garbled ``values.csv``, a missing corner, a schematic figure). The op-amp's supply current at ``fast_hot`` follows in steps 7 and 8.
+   * - R23 corner spread out of reach
+     - The plain core moved +48 % and +67 % at ``fast_hot`` and -30 % and -37 % at slow-cold, and ``rhigh`` +176 %.
+     - medium
+     - The row stays a stretch row, ``rhigh`` is not offered by the builder, and the study "Corner spread of the bias reference" records three attempts.
+     - The ref bench at every corner in ``bias_sky130`` and ``bias_sg13g2`` (+51.5 % and -30.7 % on SKY130, +68.8 % and -38.6 % on SG13G2, extracted), the study, and the ``onepair:stretch`` rows of the pending list.
+   * - R24 a start-up fault that cannot fail
+     - A bare SG13G2 core started on both ramps at every corner, and a bare SKY130 core on the 10 ms ramp, so ``starts`` could not tell a missing start-up from a working one.
+     - medium
+     - The startup bench has a third run, which holds the NMOS gate node n1 at vss through a 1 us ramp and releases it at the ramp's end, and ``started`` needs all three runs. The fault ``startup_removed`` deletes the start-up device from the shared parts.
+     - The fault in ``bias_sky130`` fails ``starts`` at tt, slow, fast and slow_cold on the extracted cell. On the extracted SG13G2 cell the bare core leaves the held state by itself at every corner (at slow_cold after 35.5 us), so the fault is a listed miss in the pending list and the design stays as it is. ``tests/test_bias_bench.py`` shows ``started`` 0 for the bare SKY130 schematic at tt and checks the held run's ``t90`` against a reading of its waveform.
+   * - R25 start-up leakage at 125 C
+     - The start-up device's own off-current at SG13G2 ``fast_hot`` was 0.61 % of the reference for W 1 L 1 and 1.38 % for W 2 L 0.5.
+     - medium
+     - The start-up device is W 1 um, L 2 um on both kits, and ``i_off_pct`` is its drain current alone, through a 0 V source that the bench script puts in series with it.
+     - The binding row ``startup_off`` at every corner (worst 0.40 % at SG13G2 ``fast_hot``, extracted), and ``tests/test_bias_bench.py``, where a cell without the sense mirror keeps the start-up device on and must read over 1 %. The crossing at ff, 1.08 V and 125 C follows in step 10.
+   * - R26 cascode window on SG13G2
+     - The cascode diode's gate rises from cold to hot while M8's gate falls, so most diode sizes leave M7 or M7c out of saturation somewhere.
+     - medium
+     - The diode's W and L are parameters of the cell for the op-amp builder. The signed-off cell uses W 0.3 um, L 3.5 um, and both benches print the saturation margins of a stand-in M8, M7 (W 120 um, L 4 um) and M7c (W 120 um, L 1 um).
+     - The startup bench's margins on the extracted SG13G2 cell, at least 58.5 mV on M7 and 70.8 mV on M7c at every corner. The op bench of step 8 holds the op-amp's own margins.
+
 Runs
 ----
 

@@ -25,6 +25,9 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.pins = []
         self.parameters = dict(parameters or {})
+        # metal shapes by layer with their nets, and the guard ring's segments, for a block that places the cell
+        self.routed = {}
+        self.ring = []
 
     def layer(self, name):
         return self.layout.layer(*self.kit.layers[name])

@@ -6,6 +6,7 @@ import os
 import sys
 
 from . import netlist
+from .blocks import Bias
 from .kits import Kit, KitError
 from .primitives import CapArray, Mirror, Mos, Pair, Resistor
 from .primitives.mim import Mim
@@ -120,7 +121,19 @@ def _mim(arguments):
     return cell, schematic, title
 
 
-COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair, "resistor": _resistor, "caparray": _caparray, "mim": _mim}
+def _bias(arguments):
+    kit = Kit(arguments.kit)
+    name = _cell_name(arguments)
+    reference = Bias(kit, i_ua=arguments.i, cascode_w=arguments.cascode_w, cascode_l=arguments.cascode_l,
+                     resistor=arguments.resistor, name=name)
+    schematic = netlist.bias(reference)
+    cell = reference.build()
+    title = (f"{name}: beta-multiplier reference of {arguments.i:g} uA at the typical corner on {kit.name}, "
+             f"written by onepair.netlist")
+    return cell, schematic, title
+
+
+COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair, "resistor": _resistor, "caparray": _caparray, "mim": _mim, "bias": _bias}
 
 
 def parser():
@@ -164,6 +177,14 @@ def parser():
     mim.add_argument("--l", type=float, required=True, help="L of the MIM in um")
     _devices_argument(mim)
     _output_arguments(mim)
+
+    bias = commands.add_parser("bias", help="beta-multiplier bias reference with its start-up")
+    bias.add_argument("--kit", required=True)
+    bias.add_argument("--i", type=float, required=True, help="reference current in uA at the typical corner, 2 to 20")
+    bias.add_argument("--cascode-w", type=float, default=0.3, help="W of the cascode leg's diode in um (SG13G2)")
+    bias.add_argument("--cascode-l", type=float, default=3.5, help="L of the cascode leg's diode in um (SG13G2)")
+    bias.add_argument("--resistor", help="poly resistor of the core: res_high_po on SKY130, rppd on SG13G2 (rhigh is refused)")
+    _output_arguments(bias)
     return top
 
 
@@ -197,7 +218,7 @@ def _join_values(argv):
     return joined
 
 
-VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers", "--unit", "--groups")
+VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers", "--unit", "--groups", "--i", "--cascode-w", "--cascode-l")
 
 
 def main(argv=None):

@@ -4,7 +4,7 @@ import os
 import tempfile
 
 from .primitives import patterns
-from .primitives.mirror import output_names
+from .primitives.mirror import output_names, source_names
 
 
 def _um(nm):
@@ -20,26 +20,30 @@ def mos_lines(kit, device, letter, count, nets, w_nm, l_nm, body):
     ]
 
 
-def dummy_lines(kit, device, units, dummies, w_nm, l_nm, body):
+def dummy_lines(kit, device, units, dummies, w_nm, l_nm, body, prefix=""):
     """The dummies at both ends of every row, every terminal on the body."""
     count = 2 * dummies * len(patterns.rows(units))
     model = kit.model(device)
-    return [f"XD{index} {body} {body} {body} {body} {model} w={kit.size(w_nm)} l={kit.size(l_nm)}"
+    return [f"X{prefix}DUMMY{index} {body} {body} {body} {body} {model} w={kit.size(w_nm)} l={kit.size(l_nm)}"
             for index in range(1, count + 1)]
 
 
-def mirror(kit, ratio, w, l, pattern="ABBA", device="nmos", name="mirror", dummies=1):
-    """Subcircuit of a mirror: unit A is the diode on pin in, B, C, ... drive out or out1, out2, ..."""
+def mirror(kit, ratio, w, l, pattern="ABBA", device="nmos", name="mirror", dummies=1, sources=None):
+    """Subcircuit of a mirror: unit A is the diode on pin in, B, C, ... drive out or out1, out2, ...
+
+    Every source is on s, or on the pin that `sources` names for each device.
+    """
     ratio = patterns.parse_ratio(ratio)
     units = patterns.resolve(ratio, pattern)
     counts = patterns.counts(units)
     outputs = output_names(ratio)
+    sources = source_names(ratio, sources)
     w_nm, l_nm = kit.mos_size(device, w, l)
-    ports = ["in"] + outputs + ["s", "b"]
+    ports = ["in"] + outputs + list(dict.fromkeys(sources)) + ["b"]
     lines = [f".subckt {name} {' '.join(ports)}"]
     for index, letter in enumerate(patterns.LETTERS[: len(ratio)]):
         drain = "in" if index == 0 else outputs[index - 1]
-        nets = {"d": drain, "g": "in", "s": "s"}
+        nets = {"d": drain, "g": "in", "s": sources[index]}
         lines += mos_lines(kit, device, letter, counts[letter], nets, w_nm, l_nm, "b")
     lines += dummy_lines(kit, device, units, dummies, w_nm, l_nm, "b")
     lines.append(f".ends {name}")
@@ -112,6 +116,57 @@ def caparray(array, name="caparray"):
     for letter in array.letters:
         net = array.nets[letter]
         lines += [f"X{letter}{index} {net} bot {model} w={side} l={side}" for index in range(1, counts[letter] + 1)]
-    lines += [f"XD{index} bot bot {model} w={side} l={side}" for index in range(1, array.dummy_count() + 1)]
+    lines += [f"XDUMMY{index} bot bot {model} w={side} l={side}" for index in range(1, array.dummy_count() + 1)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def _part_lines(kit, part):
+    """Device lines of one part of a block, on the block's nets, each name led by the part's."""
+    parameters, net = part.parameters, part.net
+    prefix = f"{part.name}_"
+    if part.kind == "resistor":
+        w_nm, l_nm = kit.nm(parameters["w"], "W"), kit.nm(parameters["l"], "L")
+        kit.check_resistor(w_nm, l_nm)
+        return [f"X{prefix}R1 {net('p')} {net('n')} {net('b')} {kit.resistor_model(w_nm)} "
+                f"{kit.resistor_parameters(w_nm, l_nm)}"]
+    device = parameters["device"]
+    w_nm, l_nm = kit.mos_size(device, parameters["w"], parameters["l"])
+    body = net("b")
+    if part.kind == "mos":
+        nets = {terminal: net(terminal) for terminal in ("d", "g", "s")}
+        return mos_lines(kit, device, f"{prefix}M", parameters["fingers"], nets, w_nm, l_nm, body)
+    if part.kind == "mirror":
+        ratio = patterns.parse_ratio(parameters["ratio"])
+        units = patterns.resolve(ratio, parameters.get("pattern", "ABBA"))
+        outputs = output_names(ratio)
+        sources = source_names(ratio, parameters.get("sources"))
+        counts = patterns.counts(units)
+        lines = []
+        for index, letter in enumerate(patterns.LETTERS[: len(ratio)]):
+            drain = "in" if index == 0 else outputs[index - 1]
+            nets = {"d": net(drain), "g": net("in"), "s": net(sources[index])}
+            lines += mos_lines(kit, device, prefix + letter, counts[letter], nets, w_nm, l_nm, body)
+        return lines + dummy_lines(kit, device, units, parameters.get("dummies", 1), w_nm, l_nm, body, prefix)
+    units = parameters["pattern"]
+    counts = patterns.counts(units)
+    lines = []
+    for letter in sorted(counts):
+        nets = {terminal: net(name) for terminal, name in parameters["nets"][letter].items()}
+        lines += mos_lines(kit, device, prefix + letter, counts[letter], nets, w_nm, l_nm, body)
+    return lines + dummy_lines(kit, device, units, parameters.get("dummies", 1), w_nm, l_nm, body, prefix)
+
+
+def block(kit, name, ports, parts):
+    """Flat subcircuit of a block: every part's devices on the block's nets, a line for each finger."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for part in parts:
+        lines.append(f"* {part.name}")
+        lines += _part_lines(kit, part)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def bias(reference):
+    """Subcircuit of a bias reference (onepair.blocks.Bias), with the pins of its drawn cell."""
+    return block(reference.kit, reference.name, reference.ports, reference.parts)

@@ -69,8 +69,8 @@ def test_schematic_lists_the_dummies_of_every_row(sky130):
     two_rows = netlist.mirror(sky130, (1, 3), 0.42, 0.15, "ABBB/BBBA", dummies=2).splitlines()
     none = netlist.mirror(sky130, (1, 4), 2, 1, "ABBA", dummies=0).splitlines()
     assert [line for line in one_row if line.startswith("XD")] == [
-        "XD1 b b b b sky130_fd_pr__nfet_01v8 w=2 l=1",
-        "XD2 b b b b sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "XDUMMY1 b b b b sky130_fd_pr__nfet_01v8 w=2 l=1",
+        "XDUMMY2 b b b b sky130_fd_pr__nfet_01v8 w=2 l=1",
     ]
     assert sum(line.startswith("XD") for line in two_rows) == 2 * 2 * 2
     assert not any(line.startswith("XD") for line in none)
@@ -118,3 +118,20 @@ def test_multifinger_device_pins_and_gates(sky130):
     assert {pin.name for pin in cell.pins} == {"d", "g", "s", "b"}
     gates = flat_region(cell.layout, cell.top, sky130.layers["poly"]) & flat_region(cell.layout, cell.top, sky130.layers["diff"])
     assert gates.count() == 3
+
+
+def test_degenerated_output_has_its_own_source_pin(sky130):
+    mirror = Mirror(sky130, ratio=(1, 4), w=2, l=1, pattern="ABBA", dummies=1, sources=("s", "sr"))
+    assert mirror.ports == ["in", "out", "s", "sr", "b"]
+    lines = netlist.mirror(sky130, (1, 4), 2, 1, "ABBA", sources=("s", "sr")).splitlines()
+    assert lines[0] == ".subckt mirror in out s sr b"
+    assert "XA1 in in s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
+    assert sum(line.startswith("XB") and line.split()[3] == "sr" for line in lines) == 4
+
+
+@pytest.mark.parametrize("sources", [("s",), ("s", "sr", "st"), ("s", "in"), ("s", "out"), ("s", "b"), ("s", "1x")])
+def test_bad_source_pins_are_refused(sky130, sources):
+    with pytest.raises(ValueError, match="source"):
+        Mirror(sky130, ratio=(1, 4), w=2, l=1, sources=sources)
+    with pytest.raises(ValueError, match="source"):
+        netlist.mirror(sky130, (1, 4), 2, 1, sources=sources)

@@ -62,4 +62,6 @@ class Mos:
             router.block("b", metal1, segment)
         router.check()
         cell.add_pin("b", metal1, segments[0])
+        cell.routed = router.shapes
+        cell.ring = segments
         return cell

@@ -174,12 +174,17 @@ class MosArray:
             cell.add_pin(self.body, drop, segments[0])
             for box in dummies:
                 if box.center().x < inner.center().x:
-                    cell.draw(local, db.Box(inner.left, box.bottom, box.right, box.top))
+                    tie = db.Box(inner.left, box.bottom, box.right, box.top)
                 else:
-                    cell.draw(local, db.Box(box.left, box.bottom, inner.right, box.top))
+                    tie = db.Box(box.left, box.bottom, inner.right, box.top)
+                cell.draw(local, tie)
+                router.block(self.body, local, tie)
+            cell.ring = segments
         else:
             for box in dummies:
                 cell.draw(local, box)
+                router.block(self.body, local, box)
         router.check()
+        cell.routed = router.shapes
         self.cell = cell
         return cell

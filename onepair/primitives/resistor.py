@@ -31,4 +31,7 @@ class Resistor:
         cell.add_pin("n", metal1, device.terminals["r1"][0])
         segments = GuardRing(kit, "ptap", device.ring_inner).draw(cell)
         cell.add_pin("b", metal1, segments[0])
+        heads = [("p", device.terminals["r0"][0]), ("n", device.terminals["r1"][0])]
+        cell.routed = {metal1: heads + [("b", segment) for segment in segments]}
+        cell.ring = segments
         return cell

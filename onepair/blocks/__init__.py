@@ -1,0 +1,3 @@
+from .bias import Bias
+
+__all__ = ["Bias"]

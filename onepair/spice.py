@@ -1,0 +1,71 @@
+"""ngspice runs of our own, outside signoff: model lines for a kit and corner, and one batch run."""
+
+import os
+import re
+import subprocess
+
+from .kits import KitError
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+# resistor and capacitor corner names of each kit, by signoff's names
+SKY130_RESCAP = {"typ": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+SG13G2_RES = {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}
+SG13G2_CAP = {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not os.path.isdir(root):
+        raise KitError("PDK_ROOT is not set to a folder")
+    return root
+
+
+def header(kit, process="tt", temp=27, vdd=None, res="typ", cap=None):
+    """Model lines, temperature and the vdd parameter, as signoff writes them for one corner."""
+    root = pdk_root()
+    cap = cap or res
+    lines = []
+    if kit.short_name == "sky130":
+        combined = os.path.join(root, "sky130A/libs.tech/combined")
+        res_name, rescap = SKY130_RESCAP[res]
+        cap_name, _ = SKY130_RESCAP[cap]
+        lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                  ".param process_mc_factor=1", ".param mismatch_factor=1"]
+        lines += [f".include {combined}/continuous/parameters_fet_{process}.spice",
+                  f".include {combined}/continuous/parameters_res_{res_name}.spice",
+                  f".include {combined}/continuous/parameters_cap_{cap_name}.spice"]
+        lines += [f".include {combined}/continuous/models_{part}.spice"
+                  for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+        lines += [f".include {combined}/corners/{process}.spice",
+                  f".include {combined}/corners/{process}/specialized_cells.spice",
+                  f".include {combined}/rescap/res_{rescap}__cap_{rescap}.spice",
+                  f".include {combined}/rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+        vdd = 1.8 if vdd is None else vdd
+    else:
+        models = os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/models")
+        lines += [f".lib {models}/cornerMOSlv.lib mos_{process}",
+                  f".lib {models}/cornerRES.lib {SG13G2_RES[res]}",
+                  f".lib {models}/cornerCAP.lib {SG13G2_CAP[cap]}"]
+        vdd = 1.2 if vdd is None else vdd
+    lines += [".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def environment(kit, folder):
+    """Environment of one ngspice run: one thread, and on SG13G2 the compiled models in a spiceinit."""
+    variables = dict(os.environ, OMP_NUM_THREADS="1")
+    if kit.short_name == "sg13g2":
+        compiled = os.path.join(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/osdi")
+        init = os.path.join(folder, "spiceinit")
+        os.makedirs(init, exist_ok=True)
+        with open(os.path.join(init, ".spiceinit"), "w") as stream:
+            for name in ("psp103.osdi", "r3_cmc.osdi"):
+                stream.write(f"osdi {os.path.join(compiled, name)}\n")
+        variables["SPICE_USERINIT_DIR"] = init
+    return variables
+
+
+def figures(output):
+    """The `name = value` lines that a deck printed."""
+    return {name: float(value) for name, value in FIGURE.findall(output)}

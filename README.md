@@ -154,6 +154,58 @@ On SKY130 `onepair resistor` draws one `sky130_fd_pr__res_high_po` of a fixed wi
 1.41, 2.85 or 5.73 um) and a body length `--l` of at least 0.51 um. On SG13G2 it draws one `rppd`
 of any width from 0.5 um (Rppd.a) and a body length of at least 0.5 um (Rppd.e).
 
+### Bias reference
+
+```
+onepair bias --kit sky130 --i 4 -o build/bias.gds
+onepair bias --kit ihp-sg13g2 --i 4 -o build/sg13g2/bias.gds
+```
+
+The bias reference is the beta multiplier that feeds every current of the op-amp. An NMOS diode and
+four units of the same size over a poly resistor form a 1:4 `Mirror` (the four units have their own
+source pin), and a PMOS `Mirror` sets both branches and copies the reference into the output leg,
+into a sense leg of a quarter of it, and on SG13G2 into a cascode leg of a quarter, whose
+diode-connected NMOS sets the gate of M7c in the op-amp. The sense leg drives a 1:4 NMOS mirror that
+holds the gate of the start-up device low against a weak pull-up (a PMOS of W 0.42 um, L 18 um on
+SKY130 and W 0.15 um, L 10 um on SG13G2, its gate on vss) once the reference runs. While the core is
+off, the pull-up turns the start-up device on, which pulls the PMOS gate line down. The start-up
+device is W 1 um, L 2 um on both kits.
+
+| Pin | Meaning |
+|---|---|
+| vdd, vss | supply and ground, with every guard ring |
+| out | the output leg, a PMOS drain that feeds the diode M8 of the op-amp |
+| cas | SG13G2 only: gate of the cascode leg's diode, the bias of M7c |
+
+`--i` is the reference current in uA at the typical corner, from 2 to 20. The resistor length for it
+is read from a table of the kit (`onepair/blocks/data/bias_resistor_KIT.csv`), which
+`make bias-resistor-table` writes from ngspice runs of the extracted cell at the typical corner,
+because the core is not in weak inversion, so the voltage across R is not the n UT ln 4 of the
+textbook formula. A resistor over 20 um is drawn as equal segments in series. The resistor is
+`res_high_po` of W 0.69 um on SKY130 and `rppd` of W 0.5 um on SG13G2, the only one that
+`--resistor` takes on each kit, and `rhigh` is refused, since its negative temperature coefficient
+adds to the PTAT rise of the current. On SG13G2, `--cascode-w` and `--cascode-l` size the cascode
+leg's diode (W 0.3 um, L 3.5 um unless given), which the op-amp builder sets.
+
+`signoff/bias_sky130.toml` and `signoff/bias_sg13g2.toml` sign off the cell at the locked corners
+and at the slow and cold crossing (ss, lowest supply, -40 C, high R), with two benches run by
+`benches/bias_bench.py`. The ref bench prints `iref_dev_pct`, the output current against the design
+current, at an operating point forced into the running state. The startup bench takes the final
+current from the same forced operating point and then ramps the supply in 1 us, in 10 ms, and in 1
+us with the NMOS gate node held at vss until the ramp ends. `started` is 1 only when all three runs
+hold 90 % of the final current 100 us after their ramp. `t90_us` is the slowest run's time from its
+ramp's end to the last crossing of 90 %, and 0 when none falls below it after the ramp. `i_off_pct`
+is the drain current of the start-up device alone, through a 0 V source that the script puts in
+series with it in the extracted netlist, against the output current. Both benches load the output
+leg with a diode like M8 and, on SG13G2, the cascode leg with a stand-in M7c over M7, and print
+their saturation margins. `scripts/bias-corner-table` writes the reference current and its factor
+against typical at every corner of the configuration from the ref bench on the extracted cell
+(`onepair/blocks/data/bias_corners_KIT.csv`), which the sizing reads.
+
+The fault `startup_removed` deletes the start-up device from the parts that the layout and the
+schematic share, and must fail `starts`. On SG13G2 the extracted core without it leaves the held
+state by itself at every corner, so there the fault is a listed miss in `signoff/pending`.
+
 ## Checks
 
 Two checks of our own judge what extraction and LVS cannot see, and `make test` runs them on
@@ -211,10 +263,11 @@ and without these lines.
 | onepair/kits | layer map, rule table and device drawing for each kit |
 | onepair/primitives | unit patterns, guard ring, MOS array, mirror, pair, capacitor array, resistor |
 | onepair/route.py | the router: wires on tracks, via stacks and a spacing check over every net |
+| onepair/blocks | the bias reference, placed and routed from primitives, and its tables in `data` |
 | onepair/checks | the centroid, ring, latch-up and wide-metal spacing checks |
 | onepair/netlist.py | schematic netlists from cell parameters |
 | benches | ngspice testbenches, one for each bench of the specification |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest suite, with cases (our inputs), fixtures and faults |
 | doc | design notes (`primitives.md`), the design review table and studies |
-| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, and `model-ranges`, which writes the size tables from the model cards |
+| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, and `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables |
