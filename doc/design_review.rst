@@ -220,22 +220,22 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
      - The plain core moved +48 % and +67 % at ``fast_hot`` and -30 % and -37 % at slow-cold, and ``rhigh`` +176 %.
      - medium
      - The row stays a stretch row, ``rhigh`` is not offered by the builder, and the study "Corner spread of the bias reference" records three attempts.
-     - The ref bench at every corner in ``bias_sky130`` and ``bias_sg13g2`` (+51.5 % and -30.7 % on SKY130, +68.8 % and -38.6 % on SG13G2, extracted), the study, and the ``onepair:stretch`` rows of the pending list.
+     - The ref bench at every corner in ``bias_sky130`` and ``bias_sg13g2`` (+51.8 % and -30.6 % on SKY130, +70.4 % and -38.0 % on SG13G2, extracted), the study, and the ``onepair:stretch`` rows of the pending list.
    * - R24 a start-up fault that cannot fail
      - A bare SG13G2 core started on both ramps at every corner, and a bare SKY130 core on the 10 ms ramp, so ``starts`` could not tell a missing start-up from a working one.
      - medium
      - The startup bench has a third run, which holds the NMOS gate node n1 at vss through a 1 us ramp and releases it at the ramp's end, and ``started`` needs all three runs. The fault ``startup_removed`` deletes the start-up device from the shared parts.
-     - The fault in ``bias_sky130`` fails ``starts`` at tt, slow, fast and slow_cold on the extracted cell. On the extracted SG13G2 cell the bare core leaves the held state by itself at every corner (at slow_cold after 35.5 us), so the fault is a listed miss in the pending list and the design stays as it is. ``tests/test_bias_bench.py`` shows ``started`` 0 for the bare SKY130 schematic at tt and checks the held run's ``t90`` against a reading of its waveform.
+     - The fault in ``bias_sky130`` fails ``starts`` at tt, slow, fast and slow_cold on the extracted cell. On the extracted SG13G2 cell the bare core leaves the held state by itself at every corner (at slow_cold after 35.7 us), so the fault is a listed miss in the pending list and the design stays as it is. ``tests/test_bias_bench.py`` shows ``started`` 0 for the bare SKY130 schematic at tt and checks the held run's ``t90`` against a reading of its waveform.
    * - R25 start-up leakage at 125 C
      - The start-up device's own off-current at SG13G2 ``fast_hot`` was 0.61 % of the reference for W 1 L 1 and 1.38 % for W 2 L 0.5.
      - medium
      - The start-up device is W 1 um, L 2 um on both kits, and ``i_off_pct`` is its drain current alone, through a 0 V source that the bench script puts in series with it.
-     - The binding row ``startup_off`` at every corner (worst 0.40 % at SG13G2 ``fast_hot``, extracted), and ``tests/test_bias_bench.py``, where a cell without the sense mirror keeps the start-up device on and must read over 1 %. The crossing at ff, 1.08 V and 125 C follows in step 10.
+     - The binding row ``startup_off`` at every corner (worst 0.39 % at SG13G2 ``fast_hot``, extracted), and ``tests/test_bias_bench.py``, where a cell without the sense mirror keeps the start-up device on and must read over 1 %. The crossing at ff, 1.08 V and 125 C follows in step 10.
    * - R26 cascode window on SG13G2
      - The cascode diode's gate rises from cold to hot while M8's gate falls, so most diode sizes leave M7 or M7c out of saturation somewhere.
      - medium
      - The diode's W and L are parameters of the cell for the op-amp builder. The signed-off cell uses W 0.3 um, L 3.5 um, and both benches print the saturation margins of a stand-in M8, M7 (W 120 um, L 4 um) and M7c (W 120 um, L 1 um).
-     - The startup bench's margins on the extracted SG13G2 cell, at least 58.5 mV on M7 and 70.8 mV on M7c at every corner. The op bench of step 8 holds the op-amp's own margins.
+     - The startup bench's margins on the extracted SG13G2 cell, at least 58.9 mV on M7 and 69.5 mV on M7c at every corner. The op bench of step 8 holds the op-amp's own margins.
 
 Runs
 ----
@@ -246,3 +246,13 @@ The S3 and S4 figures come from the two studies "Start-up of the bare reference 
 
    OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp
    OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
+
+The bias figures under R21 to R26 come from ``.ci/run`` on a fresh clone of commit cfe3bc9 (the two ``signoff run`` lines that its ``make test`` makes through ``scripts/signoff-gate``), and from the tables that the two scripts wrote at commits 7924189 and ed1efc7. The study "Corner spread of the bias reference" names its own run.
+
+.. code-block:: sh
+
+   signoff run signoff/bias_sky130.toml
+   signoff run signoff/bias_sg13g2.toml
+   make bias-resistor-table
+   scripts/bias-corner-table
+

@@ -110,7 +110,9 @@ schematic carries the doubled finger counts. ABAB asks for plain interdigitation
 string such as `BBABB` or `ABBB/BBBA` (rows split by `/`) is accepted when its letter counts are a
 whole multiple of the ratio. Dummies are added at both ends of every row, with gate, source and
 drain tied to the body. An NMOS mirror sits in a ptap ring and a PMOS one (`--device pmos`) in an
-ntap ring inside its own n-well.
+ntap ring inside its own n-well. From Python, `sources` gives each device its own source pin, as a
+degenerated output needs (`Mirror(kit, ratio=(1, 4), ..., sources=("s", "sr"))` puts the four units'
+sources on pin `sr`).
 
 ### Pair
 
