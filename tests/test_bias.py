@@ -1,4 +1,7 @@
+import importlib.machinery
+import importlib.util
 import os
+import re
 import subprocess
 import sys
 
@@ -187,3 +190,37 @@ def test_table_length_gives_the_wanted_current(kit, tmp_path):
     assert r_table == pytest.approx(r_hand, rel=0.05)
     through_r = figures["v_r_mv"] / 1000 / r_table * 1e6
     assert through_r == pytest.approx(figures["iref_ua"], rel=0.05)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_extracted_resistor_against_the_table(kit):
+    """Magic's resistor lengths in the extracted cell give, by hand, the table's R at the built length (R21)."""
+    loader = importlib.machinery.SourceFileLoader("bias_resistor_table", os.path.join(ROOT, "scripts", "bias-resistor-table"))
+    specification = importlib.util.spec_from_loader("bias_resistor_table", loader)
+    generator = importlib.util.module_from_spec(specification)
+    loader.exec_module(generator)
+
+    kit = Kit(kit)
+    reference = Bias(kit, 4)
+    folder = os.path.join(ROOT, "build", "test_bias_extract", kit.short_name)
+    generator.extract(kit.name, reference.resistor_um(), folder)
+    with open(os.path.join(folder, "extracted.spice")) as stream:
+        lines = [line for line in stream if " rppd " in line or "res_high_po" in line]
+    assert len(lines) == len(reference.resistor)
+
+    extracted = []
+    for line in lines:
+        values = dict(re.findall(r"\b([wl])=([0-9.]+)u?\b", line))
+        # the SKY130 card's name carries its width, so Magic writes no w
+        w = float(values.get("w", reference.sizes["resistor_w"]))
+        extracted.append(bias.Part("segment", "resistor", {"w": w, "l": float(values["l"])}, {}))
+    r_extracted = sum(hand_resistance(kit, part) for part in extracted)
+    rows = read_table(bias.table_path(kit))
+    length = reference.resistor_um()
+    for (l_short, _, r_short), (l_long, _, r_long) in zip(rows, rows[1:]):
+        if l_short <= length <= l_long:
+            r_table = r_short + (length - l_short) / (l_long - l_short) * (r_long - r_short)
+    print(f"{kit.name}: {len(lines)} segments, extracted {sum(part.parameters['l'] for part in extracted):.3f} um, "
+          f"drawn {length:.3f} um, hand {r_extracted:.0f} ohm, table {r_table:.0f} ohm")
+    assert sum(part.parameters["l"] for part in extracted) == pytest.approx(length, rel=0.01)
+    assert r_extracted == pytest.approx(r_table, rel=0.05)
