@@ -210,7 +210,7 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
      - At the sizes the review tried, the voltage across R was 50 mV on SKY130 and 62 mV on SG13G2 rather than the 36 to 45 mV of n UT ln 4, so an R from that formula gave 4.60 uA and 6.17 uA where 4 uA was wanted.
      - high
      - The builder reads the resistor length for the wanted current from a table per kit, which ``scripts/bias-resistor-table`` writes from the ref bench on the extracted cell at the typical corner over 3 to 100 um of resistor. The ref bench's design value is that typical current.
-     - The binding row ``design_current`` of ``bias_sky130`` and ``bias_sg13g2`` holds ``ref.iref_dev_pct`` within 1 % at tt. ``tests/test_bias.py`` runs the ref bench on the schematic at tt on both kits, holds the current within 2 % of 4 uA, and holds it within 5 % of the voltage across R over the table's R, whose value agrees within 5 % with a hand value from each card's sheet and contact resistance. The table reader's tests take a current just outside each end, a missing table and seven garbled ones.
+     - The binding row ``design_current`` of ``bias_sky130`` and ``bias_sg13g2`` holds ``ref.iref_dev_pct`` within 1 % at tt. ``tests/test_bias.py`` runs the ref bench on the schematic at tt on both kits, holds the current within 2 % of 4 uA, and holds it within 5 % of the voltage across R over the table's R, whose value agrees within 5 % with a hand value from each card's sheet and contact resistance. The same file extracts the built cell with ``signoff extract`` and holds Magic's resistor lengths to the drawn length within 1 %, and their hand value to the table's R within 5 %. The table reader's tests take a current just outside each end, a missing table and seven garbled ones.
    * - R22 corner factor and the legs left out
      - ``fast_hot`` gave 1.48 and 1.67 times the typical current and slow-cold 0.70 and 0.63. The budget left out the start-up's sense copy and the SG13G2 cascode leg.
      - high
