@@ -40,13 +40,14 @@ def probe_startup(text, subcircuit="bias"):
     """The netlist with a 0 V source, vstartup, in series with the drain of the start-up device.
 
     The start-up device is the one MOS inside the subcircuit whose gate is on the net su.
-    Returns the new text and whether a device was found. More than one such device, or no
-    such subcircuit, is an error.
+    Returns the new text and whether a device was found. No such subcircuit, a missing inner
+    net or more than one such device is an error.
     """
     lines = text.splitlines()
     inside = False
     seen = False
     found = []
+    nets = set()
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -54,24 +55,14 @@ def probe_startup(text, subcircuit="bias"):
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == subcircuit:
             inside = seen = True
-            continue
-        if keyword == ".ends":
+        elif keyword == ".ends":
             inside = False
-            continue
-        if inside and keyword.startswith("x") and len(words) >= 6 and base_net(words[2]) == STARTUP_GATE:
-            found.append(index)
+        elif inside and keyword[0] in "xrcvm":
+            nets.update(word for word in words[1:] if "=" not in word)
+            if keyword.startswith("x") and len(words) >= 6 and base_net(words[2]) == STARTUP_GATE:
+                found.append(index)
     if not seen:
         raise BenchError(f"the netlist has no subcircuit {subcircuit}")
-    nets = set()
-    inside = False
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == subcircuit:
-            inside = True
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0].lower() in "xrcvm":
-            nets.update(word for word in words[1:] if "=" not in word)
     missing = [net for net in INNER_NETS if net not in nets]
     if missing:
         raise BenchError(f"subcircuit {subcircuit} has no net {', '.join(missing)}, which the deck reaches by name")
@@ -91,10 +82,9 @@ def stage(bench, kit, design_ua, header, netlist, folder):
     """Write the run folder: the deck and the four files that it includes."""
     with open(netlist) as stream:
         text = stream.read()
-    text, probed = probe_startup(text)
-    if bench != "startup":
-        with open(netlist) as stream:
-            text = stream.read()
+    probed_text, probed = probe_startup(text)
+    if bench == "startup":
+        text = probed_text
     with open(os.path.join(folder, "bench_cells.spice"), "w") as stream:
         stream.write(text)
     shutil.copyfile(header, os.path.join(folder, "bench_header.spice"))

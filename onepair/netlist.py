@@ -28,24 +28,32 @@ def dummy_lines(kit, device, units, dummies, w_nm, l_nm, body, prefix=""):
             for index in range(1, count + 1)]
 
 
-def mirror(kit, ratio, w, l, pattern="ABBA", device="nmos", name="mirror", dummies=1, sources=None):
-    """Subcircuit of a mirror: unit A is the diode on pin in, B, C, ... drive out or out1, out2, ...
-
-    Every source is on s, or on the pin that `sources` names for each device.
-    """
+def mirror_lines(kit, ratio, w, l, pattern="ABBA", device="nmos", dummies=1, sources=None, net=str, prefix="",
+                 body="b"):
+    """Device lines of a mirror, its pin names passed through `net` and each instance name led by `prefix`."""
     ratio = patterns.parse_ratio(ratio)
     units = patterns.resolve(ratio, pattern)
     counts = patterns.counts(units)
     outputs = output_names(ratio)
     sources = source_names(ratio, sources)
     w_nm, l_nm = kit.mos_size(device, w, l)
-    ports = ["in"] + outputs + list(dict.fromkeys(sources)) + ["b"]
-    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines = []
     for index, letter in enumerate(patterns.LETTERS[: len(ratio)]):
         drain = "in" if index == 0 else outputs[index - 1]
-        nets = {"d": drain, "g": "in", "s": sources[index]}
-        lines += mos_lines(kit, device, letter, counts[letter], nets, w_nm, l_nm, "b")
-    lines += dummy_lines(kit, device, units, dummies, w_nm, l_nm, "b")
+        nets = {"d": net(drain), "g": net("in"), "s": net(sources[index])}
+        lines += mos_lines(kit, device, prefix + letter, counts[letter], nets, w_nm, l_nm, body)
+    return lines + dummy_lines(kit, device, units, dummies, w_nm, l_nm, body, prefix)
+
+
+def mirror(kit, ratio, w, l, pattern="ABBA", device="nmos", name="mirror", dummies=1, sources=None):
+    """Subcircuit of a mirror: unit A is the diode on pin in, B, C, ... drive out or out1, out2, ...
+
+    Every source is on s, or on the pin that `sources` names for each device.
+    """
+    ratio = patterns.parse_ratio(ratio)
+    ports = ["in"] + output_names(ratio) + list(dict.fromkeys(source_names(ratio, sources))) + ["b"]
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += mirror_lines(kit, ratio, w, l, pattern, device, dummies, sources)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -89,12 +97,16 @@ def pair(kit, device, w, l, fingers, name="pair", quad=False, dummies=1):
     return "\n".join(lines) + "\n"
 
 
-def resistor(kit, w, l, name="resistor"):
-    """Subcircuit of one poly resistor: the fixed-width card with its body on b."""
+def resistor_line(kit, w, l, instance, p, n, b):
+    """One poly resistor instance: the fixed-width card with its body on b."""
     w_nm, l_nm = kit.nm(w, "W"), kit.nm(l, "L")
     kit.check_resistor(w_nm, l_nm)
-    model = kit.resistor_model(w_nm)
-    lines = [f".subckt {name} p n b", f"XR1 p n b {model} {kit.resistor_parameters(w_nm, l_nm)}", f".ends {name}"]
+    return f"{instance} {p} {n} {b} {kit.resistor_model(w_nm)} {kit.resistor_parameters(w_nm, l_nm)}"
+
+
+def resistor(kit, w, l, name="resistor"):
+    """Subcircuit of one poly resistor: the fixed-width card with its body on b."""
+    lines = [f".subckt {name} p n b", resistor_line(kit, w, l, "XR1", "p", "n", "b"), f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -126,28 +138,17 @@ def _part_lines(kit, part):
     parameters, net = part.parameters, part.net
     prefix = f"{part.name}_"
     if part.kind == "resistor":
-        w_nm, l_nm = kit.nm(parameters["w"], "W"), kit.nm(parameters["l"], "L")
-        kit.check_resistor(w_nm, l_nm)
-        return [f"X{prefix}R1 {net('p')} {net('n')} {net('b')} {kit.resistor_model(w_nm)} "
-                f"{kit.resistor_parameters(w_nm, l_nm)}"]
+        return [resistor_line(kit, parameters["w"], parameters["l"], f"X{prefix}R1", net("p"), net("n"), net("b"))]
+    if part.kind == "mirror":
+        return mirror_lines(kit, parameters["ratio"], parameters["w"], parameters["l"], parameters.get("pattern", "ABBA"),
+                            parameters["device"], parameters.get("dummies", 1), parameters.get("sources"), net, prefix,
+                            net("b"))
     device = parameters["device"]
     w_nm, l_nm = kit.mos_size(device, parameters["w"], parameters["l"])
     body = net("b")
     if part.kind == "mos":
         nets = {terminal: net(terminal) for terminal in ("d", "g", "s")}
         return mos_lines(kit, device, f"{prefix}M", parameters["fingers"], nets, w_nm, l_nm, body)
-    if part.kind == "mirror":
-        ratio = patterns.parse_ratio(parameters["ratio"])
-        units = patterns.resolve(ratio, parameters.get("pattern", "ABBA"))
-        outputs = output_names(ratio)
-        sources = source_names(ratio, parameters.get("sources"))
-        counts = patterns.counts(units)
-        lines = []
-        for index, letter in enumerate(patterns.LETTERS[: len(ratio)]):
-            drain = "in" if index == 0 else outputs[index - 1]
-            nets = {"d": net(drain), "g": net("in"), "s": net(sources[index])}
-            lines += mos_lines(kit, device, prefix + letter, counts[letter], nets, w_nm, l_nm, body)
-        return lines + dummy_lines(kit, device, units, parameters.get("dummies", 1), w_nm, l_nm, body, prefix)
     units = parameters["pattern"]
     counts = patterns.counts(units)
     lines = []

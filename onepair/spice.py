@@ -69,3 +69,18 @@ def environment(kit, folder):
 def figures(output):
     """The `name = value` lines that a deck printed."""
     return {name: float(value) for name, value in FIGURE.findall(output)}
+
+
+def command_bench(kit, command, netlist, folder, timeout=900):
+    """Run a signoff command bench (a list of arguments) outside signoff, on `netlist` at the typical corner.
+
+    The bench gets the environment that signoff gives it: the model lines, the netlist and its
+    own run folder.
+    """
+    os.makedirs(folder, exist_ok=True)
+    models = os.path.join(folder, "typical.spice")
+    with open(models, "w") as stream:
+        stream.write(header(kit))
+    variables = environment(kit, folder)
+    variables.update(SIGNOFF_HEADER=models, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+    return subprocess.run(command, capture_output=True, text=True, env=variables, timeout=timeout)

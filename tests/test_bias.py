@@ -168,12 +168,8 @@ def test_table_length_gives_the_wanted_current(kit, tmp_path):
     kit = Kit(kit)
     reference = Bias(kit, 4)
     (tmp_path / "schematic.spice").write_text(netlist.bias(reference))
-    (tmp_path / "typical.spice").write_text(spice.header(kit))
-    environment = spice.environment(kit, str(tmp_path))
-    environment.update(SIGNOFF_HEADER=str(tmp_path / "typical.spice"), SIGNOFF_NETLIST=str(tmp_path / "schematic.spice"),
-                       SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches/bias_bench.py"), "ref", "--kit", kit.name,
-                             "--design-ua", "4"], capture_output=True, text=True, env=environment, timeout=600)
+    command = [sys.executable, os.path.join(ROOT, "benches/bias_bench.py"), "ref", "--kit", kit.name, "--design-ua", "4"]
+    result = spice.command_bench(kit, command, str(tmp_path / "schematic.spice"), str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = spice.figures(result.stdout)
     print(f"{kit.name}: {figures}")

@@ -91,12 +91,8 @@ def startup_run(folder, parts=None):
     reference.parts = [part for part in reference.parts if part.name not in (parts or ())]
     folder.mkdir()
     (folder / "schematic.spice").write_text(netlist.bias(reference))
-    (folder / "typical.spice").write_text(spice.header(kit))
-    environment = spice.environment(kit, str(folder))
-    environment.update(SIGNOFF_HEADER=str(folder / "typical.spice"), SIGNOFF_NETLIST=str(folder / "schematic.spice"),
-                       SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, DRIVER, "startup", "--kit", kit.name, "--design-ua", "4"],
-                            capture_output=True, text=True, env=environment, timeout=900)
+    command = [sys.executable, DRIVER, "startup", "--kit", kit.name, "--design-ua", "4"]
+    result = spice.command_bench(kit, command, str(folder / "schematic.spice"), str(folder))
     assert result.returncode == 0, result.stderr
     return spice.figures(result.stdout), result.stdout
 

@@ -19,7 +19,7 @@ ROOT = HERE.parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from onepair import Kit, spice  # noqa: E402
+from onepair import Kit, revision, spice  # noqa: E402
 import variants  # noqa: E402
 
 BUILD = ROOT / "build" / "bias_spread"
@@ -320,17 +320,6 @@ def attempts(kit_name):
     return plans
 
 
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-    return head + (" with uncommitted changes" if dirty else "")
-
-
 def ngspice_version():
     output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     match = re.search(r"ngspice-(\S+)", output)
@@ -350,7 +339,7 @@ def snapshot():
 
 
 def run(kit_names):
-    results = {"commit": commit(), "ngspice": ngspice_version(), "command": COMMAND, "benches": snapshot(), "kits": {}}
+    results = {"commit": revision.describe(ROOT), "ngspice": ngspice_version(), "command": COMMAND, "benches": snapshot(), "kits": {}}
     plain_digests = {kit_name: hashlib.sha256(variants.plain(kit_name).encode()).hexdigest()[:12] for kit_name in kit_names}
     with concurrent.futures.ThreadPoolExecutor(TASKS) as pool:
         # every sweep point of every attempt
