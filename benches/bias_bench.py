@@ -82,9 +82,7 @@ def stage(bench, kit, design_ua, header, netlist, folder):
     """Write the run folder: the deck and the four files that it includes."""
     with open(netlist) as stream:
         text = stream.read()
-    probed_text, probed = probe_startup(text)
-    if bench == "startup":
-        text = probed_text
+    text, probed = probe_startup(text)
     with open(os.path.join(folder, "bench_cells.spice"), "w") as stream:
         stream.write(text)
     shutil.copyfile(header, os.path.join(folder, "bench_header.spice"))
@@ -92,13 +90,12 @@ def stage(bench, kit, design_ua, header, netlist, folder):
     with open(os.path.join(folder, "bench_design.spice"), "w") as stream:
         stream.write("* design current of the reference at the typical corner, in uA\n")
         stream.write(f"vdesign design_ua 0 {design_ua:g}\n")
-        if bench == "startup":
-            stream.write(".control\n")
-            if probed:
-                stream.write("set startup_probe = \"i(v.xrun.xdut.vstartup)\"\n")
-            else:
-                stream.write("echo \"startup bench: no device has its gate on su, so i_off_pct is not printed\"\n")
-            stream.write(".endc\n")
+        stream.write(".control\n")
+        if probed:
+            stream.write("set startup_probe = \"i(v.xrun.xdut.vstartup)\"\n")
+        else:
+            stream.write(f"echo \"{bench} bench: no device has its gate on su, so i_off_pct is not printed\"\n")
+        stream.write(".endc\n")
     deck = os.path.join(folder, f"{bench}.sp")
     shutil.copyfile(os.path.join(BENCHES, f"{bench}.sp"), deck)
     return deck

@@ -1,4 +1,4 @@
-Bias reference: output current against the design current, at a forced operating point
+Bias reference: output current against the design current and the start-up device's current, at a forced operating point
 
 .include bench_header.spice
 .include bench_design.spice
@@ -28,6 +28,10 @@ let iref_dev_pct = 100 * (iref_ua / i_design_ua - 1)
 echo "iref_ua = $&iref_ua"
 echo "iref_dev_pct = $&iref_dev_pct"
 echo "v_r_mv = $&v_r_mv"
+if $?startup_probe
+  let i_off_pct = 100 * abs($startup_probe) / (1e-6 * iref_ua)
+  echo "i_off_pct = $&i_off_pct"
+end
 
 let m8_sat_margin_mv = 1000 * ($m8_margin)
 echo "m8_sat_margin_mv = $&m8_sat_margin_mv"

@@ -7,6 +7,7 @@ import sys
 
 from . import netlist
 from .blocks import Bias
+from .blocks.bias import has_cascode
 from .kits import Kit, KitError
 from .primitives import CapArray, Mirror, Mos, Pair, Resistor
 from .primitives.mim import Mim
@@ -124,6 +125,9 @@ def _mim(arguments):
 def _bias(arguments):
     kit = Kit(arguments.kit)
     name = _cell_name(arguments)
+    for option, value in (("--cascode-w", arguments.cascode_w), ("--cascode-l", arguments.cascode_l)):
+        if value is not None and not has_cascode(kit):
+            raise UsageError(f"{option}: the bias reference on {kit.name} has no cascode leg")
     reference = Bias(kit, i_ua=arguments.i, cascode_w=arguments.cascode_w, cascode_l=arguments.cascode_l,
                      resistor=arguments.resistor, name=name)
     schematic = netlist.bias(reference)
@@ -181,8 +185,8 @@ def parser():
     bias = commands.add_parser("bias", help="beta-multiplier bias reference with its start-up")
     bias.add_argument("--kit", required=True)
     bias.add_argument("--i", type=float, required=True, help="reference current in uA at the typical corner, 2 to 20")
-    bias.add_argument("--cascode-w", type=float, default=0.3, help="W of the cascode leg's diode in um (SG13G2)")
-    bias.add_argument("--cascode-l", type=float, default=3.5, help="L of the cascode leg's diode in um (SG13G2)")
+    bias.add_argument("--cascode-w", type=float, help="W of the cascode leg's diode in um (SG13G2 only, 0.3 unless given)")
+    bias.add_argument("--cascode-l", type=float, help="L of the cascode leg's diode in um (SG13G2 only, 3.5 unless given)")
     bias.add_argument("--resistor", help="poly resistor of the core: res_high_po on SKY130, rppd on SG13G2 (rhigh is refused)")
     _output_arguments(bias)
     return top

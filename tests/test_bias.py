@@ -126,6 +126,16 @@ def test_sky130_has_no_cascode_leg(sky130):
     assert not any(part.name == "cascode" for part in Bias(sky130, 4).parts)
 
 
+@pytest.mark.parametrize("size", [{"cascode_w": 3}, {"cascode_l": 2}])
+def test_cascode_size_is_refused_on_a_kit_without_the_leg(sky130, size):
+    with pytest.raises(ValueError, match="no cascode leg"):
+        Bias(sky130, 4, **size)
+
+
+def test_cascode_diode_defaults_on_sg13g2(sg13g2):
+    assert "Xcascode_M1 cas cas vss vss sg13_lv_nmos w=0.3u l=3.5u" in netlist.bias(Bias(sg13g2, 4)).splitlines()
+
+
 # command line
 
 def run(arguments, cwd):
@@ -141,6 +151,8 @@ def run(arguments, cwd):
     (["--kit", "nokit", "--i", "4"], "unknown kit 'nokit'"),
     (["--kit", "ihp-sg13g2", "--i", "4", "--resistor", "rhigh"], "rhigh is refused"),
     (["--kit", "sky130", "--i", "4", "--resistor", "rppd"], "not drawn for the bias reference on sky130"),
+    (["--kit", "sky130", "--i", "4", "--cascode-w", "3"], "--cascode-w: the bias reference on sky130 has no cascode leg"),
+    (["--kit", "sky130", "--i", "4", "--cascode-l", "2"], "--cascode-l: the bias reference on sky130 has no cascode leg"),
 ])
 def test_bad_bias_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, message):
     result = run(["bias", *arguments, "-o", str(tmp_path / "bias.gds")], tmp_path)

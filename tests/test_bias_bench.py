@@ -156,3 +156,49 @@ def test_transient_that_stops_short_prints_no_figure(working, tmp_path):
     assert result.returncode == 1
     assert "the transient stopped at" in result.stdout
     assert not any(line.startswith(("started =", "t90_us =")) for line in result.stdout.splitlines())
+
+
+# ref bench: the start-up device's current at the operating point
+
+def test_ref_bench_start_up_current_against_the_device_current(tmp_path):
+    """The ref bench's i_off_pct, through its 0 V probe, against the device's own drain current in a second
+    deck without the probe. The sense mirror is left out, so the start-up device stays on and carries a
+    current well above the simulator's tolerances."""
+    kit = Kit("sky130")
+    reference = Bias(kit, 4)
+    reference.parts = [part for part in reference.parts if part.name != "sense_mirror"]
+    schematic = netlist.bias(reference)
+    (tmp_path / "schematic.spice").write_text(schematic)
+    command = [sys.executable, DRIVER, "ref", "--kit", kit.name, "--design-ua", "4"]
+    result = spice.command_bench(kit, command, str(tmp_path / "schematic.spice"), str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    bench = spice.figures(result.stdout)
+
+    (tmp_path / "bench_cells.spice").write_text(schematic)
+    (tmp_path / "bench_design.spice").write_text("vdesign design_ua 0 4\n")
+    deck = (tmp_path / "ref.sp").read_text()
+    last = deck.rindex(".endc")
+    device = "@m.xrun.xdut.xstartup_m1.msky130_fd_pr__nfet_01v8[id]"
+    deck = deck[:last] + f"let id_pct = 100 * {device} / (1e-6 * iref_ua)\necho \"id_pct = $&id_pct\"\n" + deck[last:]
+    (tmp_path / "device.sp").write_text(deck)
+    second = subprocess.run(["ngspice", "-b", "device.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=spice.environment(kit, str(tmp_path)), timeout=900)
+    assert second.returncode == 0, second.stdout[-2000:]
+    device_figures = spice.figures(second.stdout)
+    print(f"i_off_pct {bench['i_off_pct']:.4f} %, device current {device_figures['id_pct']:.4f} %")
+    assert "i_off_pct" not in device_figures
+    assert bench["i_off_pct"] > 1
+    assert bench["i_off_pct"] == pytest.approx(device_figures["id_pct"], rel=0.01)
+
+
+def test_ref_bench_without_a_start_up_device_prints_no_i_off_pct(tmp_path):
+    kit = Kit("sky130")
+    reference = Bias(kit, 4)
+    reference.parts = [part for part in reference.parts if part.name != "startup"]
+    (tmp_path / "schematic.spice").write_text(netlist.bias(reference))
+    command = [sys.executable, DRIVER, "ref", "--kit", kit.name, "--design-ua", "4"]
+    result = spice.command_bench(kit, command, str(tmp_path / "schematic.spice"), str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "i_off_pct" not in spice.figures(result.stdout)
+    assert "ref bench: no device has its gate on su" in result.stdout
+

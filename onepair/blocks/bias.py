@@ -40,6 +40,7 @@ SIZES = {
         "sense_mirror": (2, 1),
         "pull_up": (0.15, 10),
         "startup": (1, 2),
+        "cascode": (0.3, 3.5),
     },
 }
 
@@ -50,6 +51,11 @@ BARRED = {"rhigh": "its negative temperature coefficient adds to the PTAT rise o
 
 # the drawn cell's pins
 PORTS = {"sky130": ["vdd", "vss", "out"], "sg13g2": ["vdd", "vss", "out", "cas"]}
+
+
+def has_cascode(kit):
+    """Whether the kit's reference has the cascode leg that biases M7c."""
+    return "cas" in PORTS[kit.short_name]
 
 
 class TableError(ValueError):
@@ -117,11 +123,11 @@ class Bias:
     """Beta-multiplier reference of `i_ua` (2 to 20 uA) at the typical corner.
 
     On SG13G2 the cascode leg's diode has W `cascode_w` and L `cascode_l` (um), which the
-    op-amp builder sets from M7c. `resistor_um` overrides the resistor length of the table,
+    op-amp builder sets from M7c. A kit without that leg refuses both. `resistor_um` overrides the resistor length of the table,
     for the run that makes that table.
     """
 
-    def __init__(self, kit, i_ua=4, cascode_w=0.3, cascode_l=3.5, resistor=None, resistor_um=None, name="bias"):
+    def __init__(self, kit, i_ua=4, cascode_w=None, cascode_l=None, resistor=None, resistor_um=None, name="bias"):
         low, high = CURRENT_RANGE_UA
         allowed = RESISTORS[kit.short_name]
         resistor = resistor or allowed[0]
@@ -136,9 +142,15 @@ class Bias:
             raise ValueError(f"bias current {i_ua:g} uA is outside {low:g} to {high:g} uA")
         self.kit = kit
         self.i_ua = i_ua
-        self.cascode = kit.short_name == "sg13g2"
-        self.cascode_w = cascode_w
-        self.cascode_l = cascode_l
+        self.cascode = has_cascode(kit)
+        if self.cascode:
+            default_w, default_l = SIZES[kit.short_name]["cascode"]
+            self.cascode_w = default_w if cascode_w is None else cascode_w
+            self.cascode_l = default_l if cascode_l is None else cascode_l
+        elif cascode_w is not None or cascode_l is not None:
+            raise ValueError(f"the bias reference on {kit.name} has no cascode leg to size")
+        else:
+            self.cascode_w = self.cascode_l = None
         self.resistor_type = resistor
         self.name = name
         self.sizes = SIZES[kit.short_name]
