@@ -187,7 +187,8 @@ textbook formula. A resistor over 20 um is drawn as equal segments in series. Th
 `res_high_po` of W 0.69 um on SKY130 and `rppd` of W 0.5 um on SG13G2, the only one that
 `--resistor` takes on each kit, and `rhigh` is refused, since its negative temperature coefficient
 adds to the PTAT rise of the current. On SG13G2, `--cascode-w` and `--cascode-l` size the cascode
-leg's diode (W 0.3 um, L 3.5 um unless given), which the op-amp builder sets.
+leg's diode (W 0.3 um, L 3.5 um unless given), which the op-amp builder sets. SKY130's reference has
+no cascode leg, so there both options are refused.
 
 `signoff/bias_sky130.toml` and `signoff/bias_sg13g2.toml` sign off the cell at the locked corners
 and at the slow and cold crossing (ss, lowest supply, -40 C, high R), with two benches run by
@@ -198,15 +199,23 @@ us with the NMOS gate node held at vss until the ramp ends. `started` is 1 only 
 hold 90 % of the final current 100 us after their ramp. `t90_us` is the slowest run's time from its
 ramp's end to the last crossing of 90 %, and 0 when none falls below it after the ramp. `i_off_pct`
 is the drain current of the start-up device alone, through a 0 V source that the script puts in
-series with it in the extracted netlist, against the output current. Both benches load the output
+series with it in the extracted netlist, against the output current. The ref bench prints it too,
+from its operating point, so that 40 mismatch samples at the typical corner can hold it under 1 %
+in every sample (row `startup_off_mismatch`) without 40 runs of the long transient. The same
+samples give the stretch row `current_mismatch`, one sigma of the output current over its mean,
+at most 0.0333 so that three sigma stays within 10 % of the mean. Both benches load the output
 leg with a diode like M8 and, on SG13G2, the cascode leg with a stand-in M7c over M7, and print
 their saturation margins. `scripts/bias-corner-table` writes the reference current and its factor
 against typical at every corner of the configuration from the ref bench on the extracted cell
 (`onepair/blocks/data/bias_corners_KIT.csv`), which the sizing reads.
 
-The fault `startup_removed` deletes the start-up device from the parts that the layout and the
-schematic share, and must fail `starts`. On SG13G2 the extracted core without it leaves the held
-state by itself at every corner, so there the fault is a listed miss in `signoff/pending`.
+The start-up device is there to make the start fast as well as certain, so both configurations
+also hold `t90_us` to the specification's stretch limit of 10 us as a binding row of their own,
+`startup_bound`. The fault `startup_removed` deletes the start-up device from the parts that the
+layout and the schematic share, and must fail `starts`, and a second entry with the same patch,
+`startup_removed_bound`, must fail `startup_bound`. On SG13G2 the extracted core without its
+start-up device leaves the held state by itself at every corner, so there `startup_removed` is a
+listed miss in `signoff/pending`, while `startup_removed_bound` catches it at slow_cold.
 
 ## Checks
 
