@@ -60,54 +60,79 @@ def table_path(kit):
     return os.path.join(TABLES, f"bias_resistor_{kit.short_name}.csv")
 
 
+def counted(count):
+    return f"{count} segment" + ("s" if count != 1 else "")
+
+
 def read_table(path):
-    """Rows (l_um, i_ua, r_ohm) of a resistor table, in order of rising length."""
+    """Rows (l_um, i_ua, r_ohm) of a resistor table by segment count, each count's rows in order of rising length."""
     name = os.path.basename(path)
     try:
         with open(path) as stream:
             lines = [line.strip() for line in stream if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise TableError(f"bias resistor table {name} cannot be read: {error.strerror}") from None
-    if not lines or lines[0] != "l_um,i_ua,r_ohm":
-        raise TableError(f"bias resistor table {name} has no header line l_um,i_ua,r_ohm")
-    rows = []
+    if not lines or lines[0] != "segments,l_um,i_ua,r_ohm":
+        raise TableError(f"bias resistor table {name} has no header line segments,l_um,i_ua,r_ohm")
+
+    # rows
+    counts = {}
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split(",")
         try:
             values = tuple(float(field) for field in fields)
         except ValueError:
             values = ()
-        if len(values) != 3 or not all(math.isfinite(value) and value > 0 for value in values):
-            raise TableError(f"bias resistor table {name}: row {number} '{line}' is not three positive numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise TableError(f"bias resistor table {name} has fewer than two rows")
-    for (l_low, i_low, _), (l_high, i_high, _) in zip(rows, rows[1:]):
-        if not (l_high > l_low and i_high < i_low):
-            raise TableError(f"bias resistor table {name}: the current must fall as the length rises, "
-                             f"and does not between {l_low:g} and {l_high:g} um")
-    return rows
+        if len(values) != 4 or not all(math.isfinite(value) and value > 0 for value in values) \
+                or values[0] != int(values[0]):
+            raise TableError(f"bias resistor table {name}: row {number} '{line}' is not a whole segment count "
+                             f"and three positive numbers")
+        count, length = int(values[0]), values[1]
+        if length > count * SEGMENT_MAX_UM + 1e-9:
+            raise TableError(f"bias resistor table {name}: row {number} puts {length:g} um in {counted(count)} "
+                             f"of at most {SEGMENT_MAX_UM:g} um")
+        counts.setdefault(count, []).append(values[1:])
+    if not counts:
+        raise TableError(f"bias resistor table {name} has no rows")
+
+    # each count on its own, in the order of the file
+    for count, rows in counts.items():
+        if len(rows) < 2:
+            raise TableError(f"bias resistor table {name} has fewer than two rows of {counted(count)}")
+        for (l_low, i_low, _), (l_high, i_high, _) in zip(rows, rows[1:]):
+            if not (l_high > l_low and i_high < i_low):
+                raise TableError(f"bias resistor table {name}: the current must fall as the length rises, "
+                                 f"and does not between {l_low:g} and {l_high:g} um of {counted(count)}")
+    return dict(sorted(counts.items()))
 
 
 def resistor_length(kit, i_ua, path=None):
-    """Total resistor length in um for a reference of `i_ua` at the typical corner, from the kit's table.
+    """Segment count and total resistor length in um for a reference of `i_ua` at the typical corner.
 
-    The length is interpolated linearly against 1/I, which the current follows closely.
+    Each segment adds its own contact heads, so R jumps where the count changes. The fewest
+    segments whose rows span the current are taken, and the length is interpolated among the
+    rows of that count alone, linearly against 1/I, which the current follows closely.
     """
-    rows = read_table(path or table_path(kit))
-    low, high = rows[-1][1], rows[0][1]
+    counts = read_table(path or table_path(kit))
+    for count, rows in counts.items():
+        if not rows[-1][1] <= i_ua <= rows[0][1]:
+            continue
+        for (l_short, i_short, _), (l_long, i_long, _) in zip(rows, rows[1:]):
+            if i_long <= i_ua <= i_short:
+                fraction = (1 / i_ua - 1 / i_short) / (1 / i_long - 1 / i_short)
+                return count, l_short + fraction * (l_long - l_short)
+    low = min(rows[-1][1] for rows in counts.values())
+    high = max(rows[0][1] for rows in counts.values())
     if not low <= i_ua <= high:
         raise TableError(f"bias current {i_ua:g} uA is outside the {low:g} to {high:g} uA of the resistor table")
-    for (l_short, i_short, _), (l_long, i_long, _) in zip(rows, rows[1:]):
-        if i_long <= i_ua <= i_short:
-            fraction = (1 / i_ua - 1 / i_short) / (1 / i_long - 1 / i_short)
-            return l_short + fraction * (l_long - l_short)
-    raise TableError(f"bias current {i_ua:g} uA falls in no row of the resistor table")
+    raise TableError(f"bias current {i_ua:g} uA falls between the segment counts of the resistor table")
 
 
-def segments(kit, length_um):
-    """Equal segments on the grid, each at most SEGMENT_MAX_UM, whose sum is nearest to the length."""
-    count = max(1, math.ceil(length_um / SEGMENT_MAX_UM - 1e-9))
+def segments(kit, length_um, count):
+    """`count` equal segments on the grid whose sum is nearest to the length."""
+    if count < 1 or length_um > count * SEGMENT_MAX_UM + 1e-9:
+        raise ValueError(f"a resistor of {length_um:g} um does not fit in {counted(count)} of at most "
+                         f"{SEGMENT_MAX_UM:g} um")
     grid = kit.grid / 1000
     each = round(length_um / count / grid) * grid
     return [round(each, 3)] * count
@@ -117,11 +142,13 @@ class Bias:
     """Beta-multiplier reference of `i_ua` (2 to 20 uA) at the typical corner.
 
     On SG13G2 the cascode leg's diode has W `cascode_w` and L `cascode_l` (um), which the
-    op-amp builder sets from M7c. `resistor_um` overrides the resistor length of the table,
-    for the run that makes that table.
+    op-amp builder sets from M7c. `resistor_um` and `resistor_segments` override the length
+    and segment count of the table, for the run that makes that table. A length without a
+    count takes the fewest segments that hold it.
     """
 
-    def __init__(self, kit, i_ua=4, cascode_w=0.3, cascode_l=3.5, resistor=None, resistor_um=None, name="bias"):
+    def __init__(self, kit, i_ua=4, cascode_w=0.3, cascode_l=3.5, resistor=None, resistor_um=None,
+                 resistor_segments=None, name="bias"):
         low, high = CURRENT_RANGE_UA
         allowed = RESISTORS[kit.short_name]
         resistor = resistor or allowed[0]
@@ -144,8 +171,10 @@ class Bias:
         self.sizes = SIZES[kit.short_name]
         self.ports = PORTS[kit.short_name]
         if resistor_um is None:
-            resistor_um = resistor_length(kit, i_ua)
-        self.resistor = segments(kit, resistor_um)
+            resistor_segments, resistor_um = resistor_length(kit, i_ua)
+        elif resistor_segments is None:
+            resistor_segments = max(1, math.ceil(resistor_um / SEGMENT_MAX_UM - 1e-9))
+        self.resistor = segments(kit, resistor_um, resistor_segments)
         self.parts = self._parts()
 
     def _parts(self):

@@ -183,11 +183,14 @@ device is W 1 um, L 2 um on both kits.
 is read from a table of the kit (`onepair/blocks/data/bias_resistor_KIT.csv`), which
 `make bias-resistor-table` writes from ngspice runs of the extracted cell at the typical corner,
 because the core is not in weak inversion, so the voltage across R is not the n UT ln 4 of the
-textbook formula. A resistor over 20 um is drawn as equal segments in series. The resistor is
-`res_high_po` of W 0.69 um on SKY130 and `rppd` of W 0.5 um on SG13G2, the only one that
-`--resistor` takes on each kit, and `rhigh` is refused, since its negative temperature coefficient
-adds to the PTAT rise of the current. On SG13G2, `--cascode-w` and `--cascode-l` size the cascode
-leg's diode (W 0.3 um, L 3.5 um unless given), which the op-amp builder sets.
+textbook formula. The resistor is drawn as equal segments in series of at most 20 um each. Every
+segment adds its own contact heads, and the table therefore holds its own rows for each segment
+count. The builder takes the fewest segments whose rows span the wanted current and interpolates
+the length among the rows of that count alone. The resistor is `res_high_po` of W 0.69 um on
+SKY130 and `rppd` of W 0.5 um on SG13G2, the only one that `--resistor` takes on each kit, and
+`rhigh` is refused, since its negative temperature coefficient adds to the PTAT rise of the
+current. On SG13G2, `--cascode-w` and `--cascode-l` size the cascode leg's diode (W 0.3 um,
+L 3.5 um unless given), which the op-amp builder sets.
 
 `signoff/bias_sky130.toml` and `signoff/bias_sg13g2.toml` sign off the cell at the locked corners
 and at the slow and cold crossing (ss, lowest supply, -40 C, high R), with two benches run by
