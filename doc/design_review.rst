@@ -209,8 +209,8 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
    * - R21 R from the weak-inversion formula
      - At the sizes the review tried, the voltage across R was 50 mV on SKY130 and 62 mV on SG13G2 rather than the 36 to 45 mV of n UT ln 4, so an R from that formula gave 4.60 uA and 6.17 uA where 4 uA was wanted.
      - high
-     - The builder reads the resistor length for the wanted current from a table per kit, which ``scripts/bias-resistor-table`` writes from the ref bench on the extracted cell at the typical corner over 3 to 100 um of resistor. The ref bench's design value is that typical current.
-     - The binding row ``design_current`` of ``bias_sky130`` and ``bias_sg13g2`` holds ``ref.iref_dev_pct`` within 1 % at tt. ``tests/test_bias.py`` runs the ref bench on the schematic at tt on both kits, holds the current within 2 % of 4 uA, and holds it within 5 % of the voltage across R over the table's R, whose value agrees within 5 % with a hand value from each card's sheet and contact resistance. The same file extracts the built cell with ``signoff extract`` and holds Magic's resistor lengths to the drawn length within 1 %, and their hand value to the table's R within 5 %. The table reader's tests take a current just outside each end, a missing table and seven garbled ones.
+     - The builder reads the resistor length for the wanted current from a table per kit, which ``scripts/bias-resistor-table`` writes from the ref bench on the extracted cell at the typical corner over 3 to 100 um of resistor on SKY130 and 3 to 120 um on SG13G2, with rows for each segment count (R30). The ref bench's design value is that typical current.
+     - The binding row ``design_current`` of ``bias_sky130`` and ``bias_sg13g2`` holds ``ref.iref_dev_pct`` within 1 % at tt. ``tests/test_bias.py`` runs the ref bench on the schematic at tt on both kits, holds the current within 2 % of 4 uA, and holds it within 5 % of the voltage across R over the table's R, whose value agrees within 5 % with a hand value from each card's sheet and contact resistance. The same file extracts the built cell with ``signoff extract`` and holds Magic's resistor lengths to the drawn length within 1 %, and their hand value to the table's R within 5 %. The table reader's tests are listed under R30.
    * - R22 corner factor and the legs left out
      - ``fast_hot`` gave 1.48 and 1.67 times the typical current and slow-cold 0.70 and 0.63. The budget left out the start-up's sense copy and the SG13G2 cascode leg.
      - high
@@ -237,6 +237,61 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
      - The diode's W and L are parameters of the cell for the op-amp builder. The signed-off cell uses W 0.3 um, L 3.5 um, and both benches print the saturation margins of a stand-in M8, M7 (W 120 um, L 4 um) and M7c (W 120 um, L 1 um).
      - The startup bench's margins on the extracted SG13G2 cell, at least 58.9 mV on M7 and 69.5 mV on M7c at every corner. The op bench of step 8 holds the op-amp's own margins.
 
+Op-amp budget findings
+----------------------
+
+R27 and R28 come from the review's schematic run of the plan's SKY130 budget (pair W 32 L 1, load W 8 L 2 in two fingers, M5 of 5 units, M6 W 64 L 0.5, Cc 1.6 pF, the reference of R21 to R26) at the five corners. The figures are the review's own, and no run of ours has repeated them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27 offset at the plan's load size
+     - 40 mismatch samples at tt gave a mean of 1.20 mV and one sigma of 2.05 mV, so the mean plus three sigma is 7.3 mV against 6 mV. The pair alone gives about 0.9 mV of sigma at 32 um2, and the 1.2 mV mean comes from M6's current density not matching M4's.
+     - high
+     - The offset equation carries the systematic term and judges the mean plus three sigma, the load grows in L rather than W, and the search keeps 20 % margin on that sum.
+     - Step 6, with the sizing's offset row against a 300-sample ``signoff sim`` of the chosen point, and steps 7 and 8, with the offset row of ``opamp_sky130`` and ``opamp_sg13g2``.
+   * - R28 PSRR at slow-cold
+     - PSRR at 10 kHz read 49.2 dB at ss, 1.62 V and -40 C with M5 of 5 units, 51.2 dB with 4 and 47.3 dB with 6. At the CI corners it was 50.7 dB or more.
+     - medium
+     - The equations carry PSRR at 10 kHz at each corner and at slow-cold with 2 dB of margin, and the crossings run it on the extracted netlist.
+     - Step 6, with the table of equations against ngspice at slow-cold, and step 10.
+
+Reference as built
+------------------
+
+The review of the reference as built (main c1b0981) found R29 and R30 with its sign-off runs and with currents between the table's points, taken through extraction and the ref bench. The figures under "Covered by" come from the runs named in the section Runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29 the start-up fault on the extracted SG13G2 cell
+     - The bare core leaves the held state by itself at every corner (held-run t90 0.13 to 35.7 us, inside the 100 us window of ``starts``), so ``bias_sg13g2`` stays OPEN on ``startup_removed`` while the cell itself meets every row.
+     - medium
+     - Both configurations hold the start-up time to the specification's stretch limit of 10 us as a binding row of their own, ``startup_bound``, and a second fault entry, ``startup_removed_bound``, applies the same patch and must fail it. Nothing in the cell changed.
+     - The two fault entries in ``bias_sky130`` and ``bias_sg13g2``. The cells meet ``startup_bound`` with 0.42 us (SKY130, slow_cold) and 0.26 us (SG13G2, slow). Without the start-up device, SKY130 reads 56.6 to 100 us at every corner and SG13G2 35.7 us at slow_cold, so ``startup_removed_bound`` is caught on both kits. On SG13G2 the other corners read 0.13 to 0.99 us and ``starts`` still cannot fail, so ``bias_sg13g2:faults:startup_removed`` stays a listed miss. ``tests/test_faults.py`` applies the patch to the product, and ``tests/test_bias_bench.py`` shows ``started`` 0 for the bare SKY130 schematic at tt.
+   * - R30 the design current between table points
+     - The builder takes 2 to 20 uA, but a current whose resistor length falls between 20 and 24 um, where the resistor goes from one segment to two, missed the 1 % row on the extracted cell at tt: SG13G2 9 uA -2.41 %, 8.3 uA -1.4 %, SKY130 7.0 uA -4.8 %, 6.5 uA -2.9 %. Every segment adds its own contact heads, so R jumps where the count changes, and the table's interpolation crossed that jump.
+     - medium
+     - The table holds its own rows for each segment count, from 4 um under 20 (n - 1) um up to exactly 20 n um, so the currents of neighbouring counts overlap. The builder takes the fewest segments whose rows span the current and interpolates the length among that count's rows alone. The rows of the former table kept their values, and the 4 uA cells of both kits came out unchanged.
+     - ``tests/test_bias.py``, ``test_design_current_between_table_points_after_extraction``, builds the reference just past the change from one segment to two and from two to three on each kit (SKY130 7.1 and 2.9 uA, SG13G2 8.7 and 3.6 uA), extracts it with ``signoff extract``, runs the ref bench at tt and holds ``iref_dev_pct`` within 1 % (+0.01, +0.01, +0.05 and +0.01 %). The review's four currents read +0.02 % (SG13G2 9 uA), +0.08 % (8.3 uA), +0.06 % (SKY130 7.0 uA) and +0.06 % (6.5 uA) by the same route. The table reader's tests take a current just outside each end and between two counts, both orders of the counts in the file, a length just over 20 n um and eighteen garbled tables.
+
+Mismatch of the reference
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every current of the op-amp copies this cell, so both configurations also run the ref bench in 40 mismatch samples at the typical corner. The ref bench prints the start-up device's current from its operating point, so the long transient is not repeated. The binding row ``startup_off_mismatch`` holds it under 1 % in every sample, and the worst sample reads 2.0e-5 % on SKY130 and 0.0081 % on SG13G2. The stretch row ``current_mismatch`` holds one sigma of the output current under 0.0333 of its mean, which puts three sigma within 10 % of the mean. SG13G2 meets it with 0.0272 (8.1 % at three sigma), and SKY130 misses it with 0.0494 (14.8 %). ``tests/test_bias_bench.py`` compares the ref bench's figure with the start-up device's own drain current read in a second deck without the probe (69.44 % in both, with the sense mirror left out so that the device stays on), and shows that a cell without a start-up device prints no figure, which fails the row. The 40 samples add about 11 s to each configuration on 2 cores (``signoff sim CONFIG ref --corner tt --samples 40`` against ``--samples 0``, 14.8 s against 3.4 s on SKY130 and 12.2 s against 2.2 s on SG13G2, under ``taskset -c 0,1`` at commit 65fd48f).
+
 Runs
 ----
 
@@ -248,6 +303,8 @@ The S3 and S4 figures come from the two studies "Start-up of the bare reference 
    OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
 
 The bias figures under R21 to R26 come from ``.ci/run`` on a fresh clone of commit cfe3bc9 (the two ``signoff run`` lines that its ``make test`` makes through ``scripts/signoff-gate``), and from the tables that the two scripts wrote at commits 7924189 and ed1efc7. The study "Corner spread of the bias reference" names its own run.
+
+The R30 figures come from ``pytest -s tests/test_bias.py -k between_table_points`` at commit d06e94f, and the review's four currents from the same route run once at that commit. The figures under R29 and of the mismatch rows come from ``signoff run signoff/bias_sky130.toml`` and ``signoff run signoff/bias_sg13g2.toml`` at commit 65fd48f, and those of the mirror's mismatch rows in the pending list from ``signoff run`` of ``prims_sky130`` and ``prims_sg13g2`` at the same commit.
 
 .. code-block:: sh
 
