@@ -290,7 +290,7 @@ The review of the reference as built (main c1b0981) found R29 and R30 with its s
 Mismatch of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every current of the op-amp copies this cell, so both configurations also run the ref bench in 40 mismatch samples at the typical corner. The ref bench prints the start-up device's current from its operating point, so the long transient is not repeated. The binding row ``startup_off_mismatch`` holds it under 1 % in every sample, and the worst sample reads 2.0e-5 % on SKY130 and 0.0081 % on SG13G2. The stretch row ``current_mismatch`` holds one sigma of the output current under 0.0333 of its mean, which puts three sigma within 10 % of the mean. SG13G2 meets it with 0.0272 (8.1 % at three sigma), and SKY130 misses it with 0.0494 (14.8 %). ``tests/test_bias_bench.py`` compares the ref bench's figure with the start-up device's own drain current read in a second deck without the probe (69.44 % in both, with the sense mirror left out so that the device stays on), and shows that a cell without a start-up device prints no figure, which fails the row. The 40 samples add about 11 s to each configuration on 2 cores (``signoff sim CONFIG ref --corner tt --samples 40`` against ``--samples 0``, 14.8 s against 3.4 s on SKY130 and 12.2 s against 2.2 s on SG13G2, under ``taskset -c 0,1`` at commit 65fd48f).
+Every current of the op-amp copies this cell, so both configurations also run the ref bench in 40 mismatch samples at the typical corner. The ref bench prints the start-up device's current from its operating point, so the long transient is not repeated. The binding row ``startup_off_mismatch`` holds it under 1 % in every sample, and the worst sample reads 2.0e-5 % on SKY130 and 0.0081 % on SG13G2. The stretch row ``current_mismatch`` holds one sigma of the output current under 0.0333 of its mean, which puts three sigma within 10 % of the mean. SG13G2 meets it with 0.0272 (8.1 % at three sigma), and SKY130 misses it with 0.0494 (14.8 %). ``tests/test_bias_bench.py`` compares the ref bench's figure with the start-up device's own drain current read in a second deck without the probe (69.44 % in both, with the sense mirror left out so that the device stays on), and shows that a cell without a start-up device prints no figure, which fails the row. The 40 samples add about 9 s to each configuration on 2 cores (``signoff sim CONFIG ref --corner tt --samples 40`` against ``--samples 0``, 11.4 s against 2.8 s on SKY130 and 11.4 s against 2.1 s on SG13G2, under ``taskset -c 0,1`` at commit fbc49dc).
 
 Runs
 ----
