@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 SOURCES := $(shell find onepair -name '*.py')
-CONFIGS := prims_sky130 prims_sg13g2 bias_sky130 bias_sg13g2
+CONFIGS := prims_sky130 prims_sg13g2 bias_sky130 bias_sg13g2 opamp_sky130 opamp_sg13g2
 # the package from this folder, also in a copy that a fault patches
 ONEPAIR := PYTHONPATH=$(CURDIR) $(BIN)/python -m onepair
 
@@ -17,10 +17,15 @@ SG13G2_CELLS := build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/capar
 	build/sg13g2/nmos_min.gds build/sg13g2/pmos_min.gds build/sg13g2/nmos_pcell.gds build/sg13g2/pmos_pcell.gds \
 	build/sg13g2/cmim.gds build/sg13g2/cmim_pcell.gds build/sg13g2/bias.gds
 
-.PHONY: all sky130 sg13g2 test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices \
+# the op-amp's schematics, whose layout is not drawn yet
+SCHEMATICS := build/opamp.spice build/sg13g2/opamp.spice
+
+.PHONY: all sky130 sg13g2 schematics test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices \
 	bias-resistor-table clean
 
-all: sky130 sg13g2
+all: sky130 sg13g2 schematics
+
+schematics: $(SCHEMATICS)
 
 sky130: $(CELLS)
 
@@ -78,6 +83,10 @@ BIAS_TABLES := onepair/blocks/data/bias_resistor_sky130.csv onepair/blocks/data/
 build/bias.gds: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) build/.folder
 	$(ONEPAIR) bias --kit sky130 --i 4 -o $@
 
+# the op-amp's schematic at its base point; its layout is not drawn yet
+build/opamp.spice: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) cells/opamp_base_sky130.toml build/.folder
+	$(ONEPAIR) opamp --kit sky130 --sizes cells/opamp_base_sky130.toml -o $@
+
 # SG13G2: the same command lines with --kit ihp-sg13g2, one folder for the kit
 build/sg13g2/mirror.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 	$(ONEPAIR) mirror --kit ihp-sg13g2 --ratio 1:4 --w 2 --l 1 --pattern ABBA --dummies 1 -o $@
@@ -105,6 +114,9 @@ build/sg13g2/pmos.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 
 build/sg13g2/bias.gds: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) build/sg13g2/.folder
 	$(ONEPAIR) bias --kit ihp-sg13g2 --i 4 -o $@
+
+build/sg13g2/opamp.spice: $(BIN)/onepair $(SOURCES) $(BIAS_TABLES) cells/opamp_base_sg13g2.toml build/sg13g2/.folder
+	$(ONEPAIR) opamp --kit ihp-sg13g2 --sizes cells/opamp_base_sg13g2.toml -o $@
 
 # the narrowest finger at the shortest gate
 build/sg13g2/nmos_min.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder

@@ -6,8 +6,9 @@ import os
 import sys
 
 from . import netlist
-from .blocks import Bias
+from .blocks import Bias, Opamp
 from .blocks.bias import has_cascode
+from .blocks.opamp import SizesError
 from .kits import Kit, KitError
 from .primitives import CapArray, Mirror, Mos, Pair, Resistor
 from .primitives.mim import Mim
@@ -137,6 +138,28 @@ def _bias(arguments):
     return cell, schematic, title
 
 
+def _opamp(arguments):
+    """Write the op-amp's schematic alone, since its layout is not drawn yet."""
+    kit = Kit(arguments.kit)
+    output = arguments.output or os.path.join("build", f"opamp_{kit.short_name}.spice")
+    if not output.endswith(".spice"):
+        raise UsageError(f"output {output} must end in .spice")
+    amplifier = Opamp.from_file(arguments.sizes, arguments.kit)
+    text = netlist.opamp(amplifier)
+    title = (f"opamp: two-stage Miller op-amp from {arguments.sizes} on {kit.name}, Rz {amplifier.rz_ohm:.0f} ohm, "
+             f"written by onepair.netlist")
+    made = _made_folders(output)
+    try:
+        netlist.write(text, output, title)
+    except BaseException:
+        for folder in made:
+            with contextlib.suppress(OSError):
+                os.rmdir(folder)
+        raise
+    print(f"onepair: wrote {output}")
+    return 0
+
+
 COMMANDS = {"mirror": _mirror, "mos": _mos, "pair": _pair, "resistor": _resistor, "caparray": _caparray, "mim": _mim, "bias": _bias}
 
 
@@ -182,6 +205,10 @@ def parser():
     _devices_argument(mim)
     _output_arguments(mim)
 
+    opamp = commands.add_parser("opamp", help="two-stage Miller op-amp from a sizes file (schematic only, no layout yet)")
+    opamp.add_argument("--kit", required=True)
+    opamp.add_argument("--sizes", required=True, help="TOML file of the decision variables and operating-point estimates")
+    opamp.add_argument("-o", "--output", help="schematic to write (default: build/opamp_KIT.spice)")
     bias = commands.add_parser("bias", help="beta-multiplier bias reference with its start-up")
     bias.add_argument("--kit", required=True)
     bias.add_argument("--i", type=float, required=True, help="reference current in uA at the typical corner, 2 to 20")
@@ -232,6 +259,8 @@ def main(argv=None):
         return check(argv[1:])
     try:
         arguments = parser().parse_args(_join_values(argv))
+        if arguments.command == "opamp":
+            return _opamp(arguments)
         output = arguments.output = _output(arguments)
         cell, schematic, title = COMMANDS[arguments.command](arguments)
         spice = os.path.splitext(output)[0] + ".spice"
@@ -248,7 +277,7 @@ def main(argv=None):
                 with contextlib.suppress(OSError):
                     os.rmdir(folder)
             raise
-    except (UsageError, KitError, PatternError, ValueError, OSError) as error:
+    except (UsageError, KitError, PatternError, SizesError, ValueError, OSError) as error:
         print(f"onepair: error: {error}", file=sys.stderr)
         return 2
     print(f"onepair: wrote {output} and {spice}")

@@ -139,6 +139,17 @@ def _part_lines(kit, part):
     prefix = f"{part.name}_"
     if part.kind == "resistor":
         return [resistor_line(kit, parameters["w"], parameters["l"], f"X{prefix}R1", net("p"), net("n"), net("b"))]
+    if part.kind == "caparray":
+        from .primitives import CapArray
+        array = CapArray(kit, **parameters)
+        nets = {pin: net(pin) for pin in array.ports}
+        lines = []
+        for line in caparray(array).splitlines()[1:-1]:
+            words = line.split()
+            words[0] = f"X{prefix}{words[0][1:]}"
+            words[1], words[2] = nets[words[1]], nets[words[2]]
+            lines.append(" ".join(words))
+        return lines
     if part.kind == "mirror":
         return mirror_lines(kit, parameters["ratio"], parameters["w"], parameters["l"], parameters.get("pattern", "ABBA"),
                             parameters["device"], parameters.get("dummies", 1), parameters.get("sources"), net, prefix,
@@ -171,3 +182,15 @@ def block(kit, name, ports, parts):
 def bias(reference):
     """Subcircuit of a bias reference (onepair.blocks.Bias), with the pins of its drawn cell."""
     return block(reference.kit, reference.name, reference.ports, reference.parts)
+
+
+def opamp(amplifier):
+    """The op-amp's subcircuit (onepair.blocks.Opamp) after the reference's, which it places."""
+    reference = amplifier.bias
+    text = bias(reference)
+    body = block(amplifier.kit, amplifier.name, amplifier.ports, amplifier.parts)
+    lines = body.splitlines()
+    instance = f"Xbias {' '.join(amplifier.bias_nets())} {reference.name}"
+    lines.insert(1, "* bias")
+    lines.insert(2, instance)
+    return text + "\n".join(lines) + "\n"

@@ -1,3 +1,4 @@
 from .bias import Bias
+from .opamp import Opamp
 
-__all__ = ["Bias"]
+__all__ = ["Bias", "Opamp"]

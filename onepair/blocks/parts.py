@@ -1,8 +1,8 @@
 """A block's parts: primitives with the block net on each pin, shared by the layout and the schematic."""
 
-from ..primitives import Mirror, Mos, MosArray, Resistor
+from ..primitives import CapArray, Mirror, Mos, MosArray, Resistor
 
-KINDS = ("mirror", "array", "mos", "resistor")
+KINDS = ("mirror", "array", "mos", "resistor", "caparray")
 
 
 class Part:
@@ -25,7 +25,7 @@ class Part:
 
     @property
     def device(self):
-        return self.parameters.get("device", "resistor")
+        return self.parameters.get("device", self.kind if self.kind in ("resistor", "caparray") else None)
 
     def primitive(self, kit):
         """The primitive, named after the part so that its cells stay apart in the block's layout."""
@@ -36,6 +36,8 @@ class Part:
             return MosArray(kit, **arguments)
         if self.kind == "mos":
             return Mos(kit, **arguments)
+        if self.kind == "caparray":
+            return CapArray(kit, **arguments)
         return Resistor(kit, **arguments)
 
     def net(self, pin):

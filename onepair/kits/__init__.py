@@ -148,6 +148,20 @@ class Kit:
         """Instance parameters of one resistor in the schematic, after its model name."""
         return self.module.resistor_parameters(w_nm, l_nm)
 
+    def resistor_ohms(self, w_nm, l_nm):
+        """Hand value of a resistor at the typical corner, from the sheet and head values of the kit's card."""
+        self.check_resistor(w_nm, l_nm)
+        return self.module.resistor_ohms(w_nm, l_nm)
+
+    def resistor_length(self, w_um, ohms):
+        """Length in um, on the grid, of a resistor of W `w_um` whose hand value is `ohms`."""
+        w_nm = self.nm(w_um, "W")
+        per_um = self.module.resistor_ohms(w_nm, 2000) - self.module.resistor_ohms(w_nm, 1000)
+        heads = self.module.resistor_ohms(w_nm, 1000) - per_um
+        length = round(1000 * (ohms - heads) / per_um / self.grid) * self.grid
+        self.check_resistor(w_nm, length)
+        return length / 1000
+
     def resistor(self, layout, w_nm, l_nm, name=None):
         self.check_resistor(w_nm, l_nm)
         return self.module.draw_resistor(layout, w_nm, l_nm, name)

@@ -385,6 +385,13 @@ def resistor_parameters(w, l):
     return f"w={w / 1000:g}{SIZE_SUFFIX} l={l / 1000:g}{SIZE_SUFFIX} b=0"
 
 
+def resistor_ohms(w, l):
+    """R at the typical corner and 27 C from the card: rsh_rppd of 260 ohm/sq over W + 0.006 um (xw),
+    and rzspec of 35 ohm um at each end."""
+    w_um, l_um = w / 1000, l / 1000
+    return 260 * l_um / (w_um + 0.006) + 2 * 35 / w_um
+
+
 def draw_resistor(layout, w, l, name=None):
     """An rppd of width `w` and SalBlock length `l` (nm), body from (0, 0) up."""
     r = RULES

@@ -199,6 +199,13 @@ def resistor_parameters(w, l):
     return f"l={l / 1000:g}"
 
 
+def resistor_ohms(w, l):
+    """R at the typical corner and 27 C from the card: sw_sky130_fd_pr__res_high_po_rs of 325 ohm/sq
+    (combined/continuous/parameters_res_nom.spice) and one head of 345.8 ohm/sq over 1 um by W + 0.156 um."""
+    w_um, l_um = w / 1000, l / 1000
+    return 325 * l_um / w_um + 345.8 / (w_um + 0.156)
+
+
 def draw_resistor(layout, w, l, name=None):
     """A res_high_po of width `w` and POLYRES length `l` (nm), body from (0, 0) up.
 

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Runs an op-amp deck (loop, op, offset, psrr, slew, cmrr, swing) on the netlist and corner that signoff hands over.
+
+usage: opamp_bench.py BENCH --kit sky130|ihp-sg13g2 --sizes FILE
+
+The deck benches/BENCH.sp is plain ngspice and includes bench_header.spice, bench_cells.spice
+and bench_kit.spice from its run folder. This script stages those files there, from
+$SIGNOFF_HEADER, $SIGNOFF_NETLIST and the kit's file benches/opamp_kit_KIT.sp, runs ngspice and
+passes on the figures. A run fails when the netlist has no subcircuit opamp with the pins
+inp inn out vdd vss, when ngspice fails, and when a figure of the bench is missing or is not a
+finite number.
+"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+KITS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
+PORTS = ["inp", "inn", "out", "vdd", "vss"]
+LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+# the figures that each bench must print, by kit where they differ
+FIGURES = {
+    "loop": ["dc_gain_db", "ugf_mhz", "pm_deg"],
+    "op": ["idd_ua"],
+    "offset": ["vos_mv"],
+    "psrr": ["psrr_10k_db"],
+    "slew": ["sr_v_us"],
+    "cmrr": ["cmrr_db"],
+    "swing": ["headroom_high_v", "headroom_low_v"],
+}
+KIT_FIGURES = {("op", "sg13g2"): ["m7_sat_margin_mv", "m7c_sat_margin_mv"]}
+
+
+class BenchError(Exception):
+    pass
+
+
+def check_netlist(text, subcircuit="opamp"):
+    """The netlist must hold the op-amp's subcircuit with its five pins in order."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == subcircuit:
+            pins = [word for word in words[2:] if "=" not in word]
+            if pins != PORTS:
+                raise BenchError(f"subcircuit {subcircuit} has pins {' '.join(pins)}, not {' '.join(PORTS)}")
+            return
+    raise BenchError(f"the netlist has no subcircuit {subcircuit}")
+
+
+def kit_lines(bench, kit, sizes):
+    """The kit's file for the decks, with the sizes that its replica devices take."""
+    path = os.path.join(BENCHES, f"opamp_kit_{KITS[kit]}.sp")
+    with open(path) as stream:
+        text = stream.read()
+    if "{" not in text.split(".control")[0] or sizes is None:
+        return text
+    from onepair.blocks.opamp import Opamp
+    amplifier = Opamp.from_file(sizes, kit)
+    values = replica_values(amplifier)
+    for name, value in values.items():
+        text = text.replace("{" + name + "}", value)
+    return text
+
+
+def replica_values(amplifier):
+    """W of one finger, L and finger count of M7 and M7c, as the kit's replica lines take them."""
+    values = {}
+    for part, prefix in (("sink", "m7"), ("cascode", "m7c")):
+        try:
+            parameters = amplifier.part(part).parameters
+        except KeyError:
+            continue
+        count = len(parameters["pattern"].replace("/", ""))
+        values[f"{prefix}_w"] = amplifier.kit.size(round(parameters["w"] * 1000))
+        values[f"{prefix}_l"] = amplifier.kit.size(round(parameters["l"] * 1000))
+        values[f"{prefix}_fingers"] = str(count)
+    return values
+
+
+def stage(bench, kit, sizes, header, netlist, folder):
+    """Write the run folder: the deck and the files that it includes."""
+    with open(netlist) as stream:
+        text = stream.read()
+    check_netlist(text)
+    with open(os.path.join(folder, "bench_cells.spice"), "w") as stream:
+        stream.write(text)
+    shutil.copyfile(header, os.path.join(folder, "bench_header.spice"))
+    with open(os.path.join(folder, "bench_kit.spice"), "w") as stream:
+        stream.write(kit_lines(bench, kit, sizes))
+    deck = os.path.join(folder, f"{bench}.sp")
+    shutil.copyfile(os.path.join(BENCHES, f"{bench}.sp"), deck)
+    return deck
+
+
+def run(deck, folder, timeout=1800):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=timeout)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {timeout} s") from None
+    with open(os.path.join(folder, "ngspice.out"), "w") as stream:
+        stream.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
+        raise BenchError(f"ngspice exited with status {result.returncode}:\n{tail}")
+    return result.stdout
+
+
+def figures(output, names):
+    """The figures that ngspice printed. Each of `names` must be printed once as a finite number,
+    and any other `name = number` line is passed on as it stands."""
+    found = {}
+    for line in output.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        if match.group(1) not in names:
+            try:
+                if math.isfinite(float(match.group(2))):
+                    found.setdefault(match.group(1), match.group(2))
+            except ValueError:
+                pass
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"figure {name} reads '{text}', which is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} reads '{text}', which is not a finite number")
+        if name in found:
+            raise BenchError(f"figure {name} is printed twice")
+        found[name] = text
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="opamp_bench.py")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--kit", required=True, choices=sorted(KITS))
+    parser.add_argument("--sizes", help="the op-amp's sizes file, for the replica devices of the kit's file")
+    arguments = parser.parse_args(argv)
+    names = FIGURES[arguments.bench] + KIT_FIGURES.get((arguments.bench, KITS[arguments.kit]), [])
+    try:
+        paths = {}
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            paths[name] = os.environ.get(name)
+            if not paths[name]:
+                raise BenchError(f"{name} is not set")
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.path.isfile(paths[name]):
+                raise BenchError(f"{name} {paths[name]} is not a file")
+        folder = paths["SIGNOFF_DIR"]
+        deck = stage(arguments.bench, arguments.kit, arguments.sizes, paths["SIGNOFF_HEADER"],
+                     paths["SIGNOFF_NETLIST"], folder)
+        output = run(deck, folder)
+        found = figures(output, names)
+    except (BenchError, OSError, ValueError) as error:
+        print(f"opamp_bench: {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for line in output.splitlines():
+        if line.startswith(f"{arguments.bench} bench:"):
+            print(line)
+    for name, value in found.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, ROOT)
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* SKY130 lines of the op-amp decks: none are needed
