@@ -16,10 +16,16 @@ op
 let idd_ua = 1e6 * -i(vdd)
 let error_mv = 1000 * (v(out) - v(inp))
 
-* Quit with status 1 when the follower is not at its operating point (a dead tail or
-* reference puts the output near a rail), so a broken run prints no figure.
+* Quit with status 1 when the operating point is wrong (the output away from the input,
+* or the tail current missing), so a broken run prints no figure.
 if abs(error_mv) gt 50
   echo "op bench: the follower's output is $&error_mv mV from its input"
+  quit 1
+end
+
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "op bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
   quit 1
 end
 

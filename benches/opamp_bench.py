@@ -6,7 +6,8 @@ usage: opamp_bench.py BENCH --kit sky130|ihp-sg13g2 --sizes FILE
 The deck benches/BENCH.sp is plain ngspice and includes bench_header.spice, bench_cells.spice
 and bench_kit.spice from its run folder. This script stages those files there, from
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the kit's file benches/opamp_kit_KIT.sp, runs ngspice and
-passes on the figures. A run fails when the netlist has no subcircuit opamp with the pins
+passes on the figures. A 0 V source goes in series with each finger of M5, so that every deck can
+check the tail current at its operating point. A run fails when the netlist has no subcircuit opamp with the pins
 inp inn out vdd vss, when ngspice fails, and when a figure of the bench is missing or is not a
 finite number.
 """
@@ -54,6 +55,45 @@ def check_netlist(text, subcircuit="opamp"):
     raise BenchError(f"the netlist has no subcircuit {subcircuit}")
 
 
+def base_net(name):
+    """The schematic net of an extracted piece (tail__3 is a piece of tail)."""
+    return name.split("__")[0]
+
+
+def probe_tail(text, subcircuit="opamp"):
+    """The netlist with a 0 V source in series with the drain of every finger of M5, the device
+    inside the subcircuit with its drain on tail and its gate on nbias, and the probes' names."""
+    lines = text.splitlines()
+    inside = False
+    probes = []
+    for index, line in enumerate(list(lines)):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == subcircuit:
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6 and base_net(words[1]) == "tail" \
+                and base_net(words[2]) == "nbias":
+            name = f"vtail_probe{len(probes) + 1}"
+            drain = words[1]
+            words[1] = f"tail_probe{len(probes) + 1}"
+            lines[index] = " ".join(words) + f"\n{name} {drain} {words[1]} 0"
+            probes.append(name)
+    return "\n".join(lines) + "\n", probes
+
+
+def probe_lines(probes, ibias_ua):
+    """Variables of the decks' tail check: the tail current's expression and its least value."""
+    current = " + ".join(f"i(v.xdut.{name})" for name in probes) or "0"
+    # the reference runs at 0.63 to 1.67 times its typical current over the corners (R22)
+    least = 0.3 * 4 * ibias_ua
+    return (f"* the tail current, {len(probes)} finger(s) of M5 found\n.control\nset tail_current = \"{current}\"\n"
+            f"set tail_least_ua = {least:g}\n.endc\n")
+
+
 def kit_lines(bench, kit, sizes):
     """The kit's file for the decks, with the sizes that its replica devices take."""
     path = os.path.join(BENCHES, f"opamp_kit_{KITS[kit]}.sp")
@@ -89,11 +129,17 @@ def stage(bench, kit, sizes, header, netlist, folder):
     with open(netlist) as stream:
         text = stream.read()
     check_netlist(text)
+    text, probes = probe_tail(text)
     with open(os.path.join(folder, "bench_cells.spice"), "w") as stream:
         stream.write(text)
     shutil.copyfile(header, os.path.join(folder, "bench_header.spice"))
+    ibias_ua = 4.0
+    if sizes is not None:
+        from onepair.blocks.opamp import read_sizes
+        ibias_ua = read_sizes(sizes)["sizes"]["ibias_ua"]
     with open(os.path.join(folder, "bench_kit.spice"), "w") as stream:
         stream.write(kit_lines(bench, kit, sizes))
+        stream.write(probe_lines(probes, ibias_ua))
     deck = os.path.join(folder, f"{bench}.sp")
     shutil.copyfile(os.path.join(BENCHES, f"{bench}.sp"), deck)
     return deck
