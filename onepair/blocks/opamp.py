@@ -20,13 +20,14 @@ VARIABLES = ("w1", "l1", "w3", "l3", "w5", "l5", "w6", "l6", "w7", "l7", "cc_pf"
 ESTIMATES = ("gm6_us", "c1_ff", "c2_ff", "i7_ua")
 
 # Drawing choices of each kit: widest finger, units in one row, resistor width, largest MIM unit.
-# M7c's L is fixed, and its diode in the reference runs at CASCODE_DENSITY times M7c's current
-# density, the factor of the signed-off SG13G2 reference (W 0.3 L 3.5 at 1 uA under a W 120 L 1
-# cascode at 48 uA), which put M7 and M7c 59 and 70 mV into saturation at every corner (R26).
+# M7c's L is fixed, and its diode in the reference runs at cascode_density times M7c's current
+# density. The window is narrow (R26): on the SG13G2 base point 29.2, the factor of the signed-off
+# reference's own stand-in, left M7 45 mV into saturation at fast, and 40 left M7c 41 mV at slow.
+# 35 keeps both 59 mV or more at every corner.
 STYLE = {
     "sky130": {"finger_um": 8.0, "row_units": 8, "rz_w": 1.41, "cc_unit_ff": 100.0},
     "sg13g2": {"finger_um": 5.0, "row_units": 8, "rz_w": 0.5, "cc_unit_ff": 100.0,
-               "cascode_l": 1.0, "cascode_diode_w": 0.3, "cascode_density": 29.2},
+               "cascode_l": 1.0, "cascode_diode_w": 0.3, "cascode_density": 35},
 }
 
 PAIR_DEVICES = {"sky130": ("nmos", "nmos_lvt"), "sg13g2": ("nmos",)}
