@@ -37,6 +37,9 @@ CHECK_LINES = [line for line in LINES if shlex.split(line)[1] == "check"]
 
 def run(line, cwd):
     arguments = shlex.split(line)[1:]
+    # a sizes file is one of the repository's, named from its root
+    arguments = [str(README.parent / item) if previous == "--sizes" else item
+                 for previous, item in zip([""] + arguments, arguments)]
     return subprocess.run([sys.executable, "-m", "onepair", *arguments], cwd=cwd, capture_output=True, text=True)
 
 
@@ -66,6 +69,11 @@ def test_cell_line_runs_in_a_fresh_folder(tmp_path, line):
     result = run(line, tmp_path)
     assert result.returncode == 0, result.stderr
     gds = written(line)
+    if gds.endswith(".spice"):
+        # the op-amp has a schematic alone until its layout is drawn
+        assert files(tmp_path) == [os.path.normpath(gds)]
+        assert gds in result.stdout
+        return
     spice = os.path.splitext(gds)[0] + ".spice"
     assert files(tmp_path) == sorted([os.path.normpath(gds), os.path.normpath(spice)])
     assert gds in result.stdout and spice in result.stdout

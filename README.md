@@ -220,6 +220,48 @@ layout and the schematic share, and must fail `starts`, and a second entry with 
 start-up device leaves the held state by itself at every corner, so there `startup_removed` is a
 listed miss in `signoff/pending`, while `startup_removed_bound` catches it at slow_cold.
 
+### Op-amp
+
+```
+onepair opamp --kit sky130 --sizes cells/opamp_base_sky130.toml -o build/opamp.spice
+onepair opamp --kit ihp-sg13g2 --sizes cells/opamp_base_sg13g2.toml -o build/sg13g2/opamp.spice
+```
+
+The op-amp is the two-stage Miller amplifier of the Onepair architecture. An NMOS pair (M1 on inn,
+M2 on inp, cross-coupled in a quad) drives a 1:1 PMOS mirror (M3, M4), whose output `stage1` sets
+the gate of the PMOS driver M6. The reference's output leg feeds the diode M8, the tail M5 is four
+of its units, and the sink M7 takes its gate from M8. On SG13G2 the cascode M7c (W equal to W7,
+L 1 um) sits on M7, its gate on the reference's cascode leg. Cc (MIM units in a common-centroid
+array) and Rz (poly resistor) run in series from `stage1` to the output. The `bias` subcircuit of
+the reference is placed inside.
+
+| Pin | Meaning |
+|---|---|
+| inp, inn | non-inverting and inverting inputs |
+| out | output, for a 2 pF load |
+| vdd, vss | supply and ground |
+
+The layout is not drawn yet, so `onepair opamp` writes the schematic alone. A sizes file holds the
+decision variables (W1 L1, W3 L3, W5 L5, W6 L6, W7 L7 in um, `cc_pf`, `ibias_ua`) and four
+operating-point estimates (`gm6_us`, `c1_ff`, `c2_ff`, `i7_ua`), which `scripts/opamp-estimates`
+prints from an ngspice operating point of the file's own op-amp at the typical corner. Rz is placed
+on the second pole, Rz = 1/gm6 + (C1 C2 + Cc (C1 + C2)) / (gm6 Cc^2), which puts the zero of the
+compensation on gm6 Cc / (C1 C2 + Cc (C1 + C2)). On SG13G2 the cascode leg's diode is a copy of
+M7c scaled to the leg's current (a quarter of Ibias) and run at 35 times M7c's current density, so
+that M7 and M7c both stay in saturation over the corners (R26). The netlist splits every device
+into the fingers that the layout will draw: fingers of at most 8 um on SKY130 and 5 um on SG13G2,
+an even count for the pair and the load, rows of at most eight units for M6 and M7, and two
+dummies for every row. Cc is a multiple of eight units of at most 100 fF.
+
+`cells/opamp_base_sky130.toml` and `cells/opamp_base_sg13g2.toml` are the base points, taken from
+the budget of the Onepair architecture (section The op-amp), each value with its reason. The sizing
+search will replace them with front rows.
+
+`signoff/opamp_sky130.toml` and `signoff/opamp_sg13g2.toml` hold the op-amp to every locked row at
+the four locked corners with seven benches, each a deck in `benches/` that
+`benches/opamp_bench.py` runs on signoff's netlist. With no layout, signoff judges each row's
+`ROW/schematic` item on the schematic, and the rows themselves are on the pending list.
+
 ## Checks
 
 Two checks of our own judge what extraction and LVS cannot see, and `make test` runs them on
