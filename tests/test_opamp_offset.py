@@ -56,12 +56,14 @@ def clean(tmp_path_factory):
 def test_figure_follows_a_step_in_series_with_inp(clean, tmp_path, steps):
     for index, step in enumerate(steps):
         figure = offset_mv(with_input_step(schematic(), step), tmp_path / f"step{index}")
+        print(f"step {step:+} mV on inp: {figure:.4f} mV, clean {clean:.4f} mV")
         assert figure == pytest.approx(clean + step, abs=0.1)
 
 
 @pytest.mark.parametrize("step", [2, -2])
 def test_step_in_series_with_inn_moves_the_figure_the_other_way(clean, tmp_path, step):
     figure = offset_mv(with_input_step(schematic(), step, pin="inn"), tmp_path)
+    print(f"step {step:+} mV on inn: {figure:.4f} mV, clean {clean:.4f} mV")
     assert figure == pytest.approx(clean - step, abs=0.1)
 
 

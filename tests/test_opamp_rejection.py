@@ -74,9 +74,10 @@ def deck_figures(kit_name, deck, text, folder):
 
 # PSRR against a transient, SKY130 schematic at tt
 
-# Supply ripple reaches stage1 through the load and the driver's gate, so stage1 follows vdd
-# at 10 kHz. A capacitor from stage1 to vss must then be charged by the pair, which costs
-# rejection, while one from vdd to stage1 or to out carries almost no current.
+# The loop holds the output still, so the driver's gate (stage1) follows vdd at 10 kHz. A
+# capacitor from stage1 to vss must then be charged by the pair, which takes an input error,
+# while one from vdd to stage1 carries almost no current and one to out meets the follower's
+# low output impedance.
 COPIES = {"clean": [], "stage1_to_vss_5p": ["Cworse stage1 vss 5p"], "vdd_to_stage1_1p": ["Cworse vdd stage1 1p"],
           "vdd_to_out_1p": ["Cworse vdd out 1p"]}
 
@@ -100,6 +101,7 @@ def psrr(tmp_path_factory):
 
 @pytest.mark.parametrize("copy", ["clean", "stage1_to_vss_5p", "vdd_to_stage1_1p"])
 def test_psrr_agrees_with_the_ripple_of_a_transient(psrr, copy):
+    print(f"{copy}: bench {psrr(copy):.2f} dB, transient {psrr(copy, transient=True):.2f} dB")
     assert psrr(copy) == pytest.approx(psrr(copy, transient=True), abs=1)
 
 
@@ -118,6 +120,7 @@ def test_larger_ripple_at_the_output_reads_lower_in_both(psrr):
         "of the clean one"))),
 ])
 def test_copy_made_worse_reads_at_least_1_db_lower(psrr, copy):
+    print(f"{copy}: bench {psrr(copy):.2f} dB, clean {psrr('clean'):.2f} dB")
     assert psrr(copy) < psrr("clean") - 1
 
 
