@@ -24,6 +24,12 @@ if abs(error_mv) gt 50
   quit 1
 end
 
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "cmrr bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
+  quit 1
+end
+
 * differential run, AC on inn alone
 ac lin 1 10 10
 let gain_dm = v(out) / (v(inp) - v(inn))

@@ -24,6 +24,12 @@ if abs(vos_mv) gt 50
   quit 1
 end
 
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "offset bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
+  quit 1
+end
+
 echo "vos_mv = $&vos_mv"
 .endc
 

@@ -18,17 +18,22 @@ def schematic():
 
 
 def with_input_step(text, step_mv, pin="inp"):
-    """The netlist with the real op-amp renamed opamp_core and a source of `step_mv` in series with one input
-    inside a new subcircuit opamp, so the core sees that input `step_mv` above the pin."""
-    renamed = re.sub(r"^\.subckt opamp ", ".subckt opamp_core ", text, flags=re.MULTILINE)
-    renamed = re.sub(r"^\.ends opamp[ \t]*$", ".ends opamp_core", renamed, flags=re.MULTILINE)
-    assert renamed.count(".subckt opamp_core ") == 1 and renamed.count(".ends opamp_core") == 1
-    pins = {"inp": "core_inp inn", "inn": "inp core_inn"}[pin]
-    wrapper = [".subckt opamp inp inn out vdd vss",
-               f"Vstep core_{pin} {pin} dc {step_mv}m",
-               f"Xcore {pins} out vdd vss opamp_core",
-               ".ends opamp"]
-    return renamed + "\n".join(wrapper) + "\n"
+    """The netlist with a source of `step_mv` in series with one input inside the subcircuit opamp, so the
+    pair sees that input `step_mv` above the pin. The pair's gate moves to a new net, and every inner net,
+    the tail's fingers included, keeps its path."""
+    lines = text.splitlines()
+    start = lines.index(".subckt opamp inp inn out vdd vss")
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    gated = 0
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if words and words[0].startswith("Xpair_") and words[2] == pin:
+            words[2] = f"stepped_{pin}"
+            lines[index] = " ".join(words)
+            gated += 1
+    assert gated > 0
+    lines.insert(start + 1, f"Vstep stepped_{pin} {pin} dc {step_mv}m")
+    return "\n".join(lines) + "\n"
 
 
 def offset_run(text, folder):
@@ -67,7 +72,7 @@ def test_step_in_series_with_inn_moves_the_figure_the_other_way(clean, tmp_path,
     assert figure == pytest.approx(clean - step, abs=0.1)
 
 
-def test_wrapper_alone_leaves_the_figure_as_it_is(clean, tmp_path):
+def test_zero_step_leaves_the_figure_as_it_is(clean, tmp_path):
     assert offset_mv(with_input_step(schematic(), 0), tmp_path) == pytest.approx(clean, abs=0.01)
 
 

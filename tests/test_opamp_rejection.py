@@ -35,13 +35,18 @@ def with_lines(text, lines):
 
 
 def with_input_step(text, step_mv):
-    """The real op-amp renamed opamp_core, inside a subcircuit opamp with `step_mv` in series with inp."""
-    renamed = re.sub(r"^\.subckt opamp ", ".subckt opamp_core ", text, flags=re.MULTILINE)
-    renamed = re.sub(r"^\.ends opamp[ \t]*$", ".ends opamp_core", renamed, flags=re.MULTILINE)
-    return renamed + (".subckt opamp inp inn out vdd vss\n"
-                      f"Vstep core_inp inp dc {step_mv}m\n"
-                      "Xcore core_inp inn out vdd vss opamp_core\n"
-                      ".ends opamp\n")
+    """The netlist with `step_mv` in series with inp inside the subcircuit opamp, on the pair's gate."""
+    lines = text.splitlines()
+    start = lines.index(".subckt opamp inp inn out vdd vss")
+    for index in range(start + 1, len(lines)):
+        if lines[index].startswith(".ends"):
+            break
+        words = lines[index].split()
+        if words and words[0].startswith("Xpair_") and words[2] == "inp":
+            words[2] = "stepped_inp"
+            lines[index] = " ".join(words)
+    lines.insert(start + 1, f"Vstep stepped_inp inp dc {step_mv}m")
+    return "\n".join(lines) + "\n"
 
 
 def bench_run(kit_name, bench, text, folder):
