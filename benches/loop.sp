@@ -23,12 +23,18 @@ Iinject 0 node_i dc 0 ac 1
 set num_threads=1
 op
 
-* Quit with status 1 when a follower is not at its operating point (a dead tail or reference
-* puts the output near a rail), so a broken run prints no figure.
+* Quit with status 1 when the operating point is wrong (an output away from its input, or
+* the tail current missing), so a broken run prints no figure.
 let error_mv = 1000 * (v(out) - v(inp))
 let error_i_mv = 1000 * (v(out_i) - v(inp))
 if abs(error_mv) gt 50 or abs(error_i_mv) gt 50
   echo "loop bench: the follower's output is $&error_mv mV (copy of the current injection $&error_i_mv mV) from its input"
+  quit 1
+end
+
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "loop bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
   quit 1
 end
 

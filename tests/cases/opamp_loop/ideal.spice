@@ -19,4 +19,13 @@ C2 d vss 1p
 * output
 E2 drive vss d vss 1
 Rout drive out {rout}
+
+* a stand-in tail of 16 uA, whose current the bench checks
+Xtail tail nbias vss vss tail_source
+Rtail vdd tail 10k
+Rbias nbias vss 1meg
 .ends opamp
+
+.subckt tail_source d g s b
+Itail d s 16u
+.ends tail_source
