@@ -71,12 +71,12 @@ First review
      - With Cc open the loop crosses 0 dB near 100 MHz at -208 deg of continuous phase. Wrapped, that reads +152 deg and 332 deg of margin, so the ``cc_open`` fault and a truly unstable op-amp would both pass.
      - high
      - The loop bench reads the continuous phase (``cph``), checks the phase at 10 Hz and fails its measure when the loop gain crosses 0 dB more than once.
-     - Step 7. The ``cc_open`` fault must print a negative ``loop.pm_deg``, and one point is compared with a hand-calculated three-pole model.
+     - The loop bench (``benches/loop.sp``) reads the loop gain by Middlebrook's double injection, takes the continuous phase, quits with status 1 when the phase at 10 Hz is more than 5 deg from zero and when the loop gain does not cross 0 dB exactly once. ``tests/test_opamp_loop.py`` runs the base points without Cc at tt, which read -30.4 deg at 59.7 MHz (SKY130) and -49.6 deg at 64.1 MHz (SG13G2), and compares the SKY130 base point at tt with a hand model of its poles and zeros (dominant pole, second pole, the pole of Rz and C1, the zero, the load mirror's pole and zero), 14.73 MHz and 71.5 deg against the bench's 14.67 MHz and 71.4 deg. A case whose loop gain crosses 0 dB three times, and one with positive feedback, make the bench quit with status 1. The figures are those of the study "Loop gain of the op-amp". The ``cc_open`` fault on the layout follows in step 7.
    * - R7 tail fault that cannot fail
      - Halving the W of a shared 1:4:12 mirror scaled M5, M7 and M8 together, and the UGF only moved from 17.8 to 18.0 MHz. The supply-current row has only a maximum and a smaller tail draws less, so that row can never catch the fault.
      - high
      - The patch halves M5's W alone in the shared parameters, so schematic and layout change together and LVS still passes, and the fault is held to the ``ugf`` row. The sizing prints the faulted UGF at every corner.
-     - Step 7. The ``tail_half_width`` run must show ``loop.ugf_mhz`` below 10 MHz at one corner at least, or the miss is listed.
+     - The fault ``tail_half_width`` (``tests/faults/tail_half_width.patch``, M5 of two of M8's units instead of four) is in ``opamp_sky130`` and ``opamp_sg13g2`` and must fail ``ugf/schematic`` until the layout exists. On the schematics the faulted UGF reads 8.02 and 5.97 MHz at tt and slow on SKY130 (clean 14.67 and 11.13 MHz) and 8.73 and 6.59 MHz on SG13G2 (clean 14.33 and 10.81 MHz), and stays above 10 MHz at fast and fast_hot on both kits (study "Loop gain of the op-amp"). The sizing will print the faulted UGF of its chosen row in step 6.
    * - R8 start-up that never lets go
      - On SG13G2 the running gate voltage of the reference's NMOS diode is 0.11 V at ff and 125 C, so a start-up that senses that node cannot turn off. The ``starts`` row still passes, because the final current includes the injected one.
      - medium
@@ -96,7 +96,7 @@ First review
      - Only the pair was counted. In a 200-sample SKY130 run the pair alone gave 2.3 mV at 3 sigma and a W 8 L 1 PMOS load raised it to 5.0 mV. A 40-sample estimate also scatters, so a true 5.0 mV reads above 6 mV for about one seed in ten.
      - medium
      - The offset equation carries the load and current-factor terms, each load device has at least 16 um2 of gate with L of at least 2 um, and the search keeps a 20 % margin.
-     - Step 7, with ``signoff sim`` of the offset bench at 300 samples on the chosen point, compared with the equation from step 6.
+     - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.10 to 2.23 mV at 300 samples. The comparison with the sizing's offset equation follows in step 6.
    * - R12 missing entry point
      - ``onepair signoff build/opamp_sky130.gds`` had no place in the plan, and no command ran our own checks on a GDS.
      - medium
@@ -111,7 +111,7 @@ First review
      - Found while the limits were written, after the review round. With only a maximum, the ``3sigma`` statistic judges the mean plus three standard deviations, so an op-amp with -3 mV of systematic offset and 1.5 mV of sigma reads 1.5 mV and passes while about a quarter of a percent of parts lie beyond -7.5 mV.
      - medium
      - The locked offset rows of the op-amp and the pair bound the signed offset from -6 mV to 6 mV.
-     - Step 2 for the pair's offset bench and step 7 for the op-amp's. Each prints the signed offset and has a test of its arithmetic on a known shifted distribution.
+     - Step 2 for the pair's offset bench. The op-amp's offset bench prints the signed offset, the output of the follower less its input. The project computes no statistic of its own, since only ``signoff`` judges the mean and three sigma, so ``tests/test_opamp_offset.py`` shows instead that the figure follows a source of +2 mV and -2 mV put in series with inp inside the op-amp (in both orders, within 0.1 mV) and moves the other way for the same source on inn.
 
 Second review
 -------------
