@@ -29,10 +29,12 @@ CORNERS = [
     ("fast_hot", "ff", 1.98, 125, "low"),
 ]
 
-# Lines added to a copy of the slew deck after its own figures: the tail current on the upper
-# flat, its average over each edge's window, and the tail's voltage and current when the
-# falling edge crosses its 20 % level.
-PROBES = """meas tran tail_flat_ua find i_tail at=4.9u
+# Lines added to a copy of the slew deck after its own figures: the output and the tail current
+# at the end of each flat, the tail current's average over each edge's window, and the tail's
+# voltage and current when the falling edge crosses its 20 % level.
+PROBES = """meas tran out_top_v find v(out) at=4.9u
+meas tran out_bottom_v find v(out) at=8.9u
+meas tran tail_flat_ua find i_tail at=4.9u
 if t_rise80 gt 0
   meas tran tail_rise_ua avg i_tail from=$&t_rise20 to=$&t_rise80
 end
@@ -45,7 +47,8 @@ end
 COLUMNS = [("sr_rise_v_us", "Rise (V/us)"), ("sr_fall_v_us", "Fall (V/us)"), ("sr_v_us", "sr_v_us"),
            ("tail_flat_ua", "Tail on the upper flat (uA)"), ("tail_rise_ua", "Tail over the rise (uA)"),
            ("tail_fall_ua", "Tail over the fall (uA)"), ("tail_end_ua", "Tail at 20 % of the fall (uA)"),
-           ("tail_end_v", "Tail node there (V)"), ("range_low_v", "Follows from (V)"),
+           ("tail_end_v", "Tail node there (V)"), ("out_top_v", "Output on the upper flat (V)"),
+           ("out_bottom_v", "Output on the lower flat (V)"), ("range_low_v", "Follows from (V)"),
            ("range_high_v", "Follows up to (V)")]
 
 
@@ -126,7 +129,7 @@ def run(folder, netlist_text, corner):
     probed = subprocess.run(["ngspice", "-b", "probed.sp"], capture_output=True, text=True, env=environment,
                             cwd=folder, timeout=900)
     for line in probed.stdout.splitlines():
-        match = re.match(r"^(tail_\w+)\s*=\s*(\S+)", line.strip())
+        match = re.match(r"^((?:tail|out)_\w+)\s*=\s*(\S+)", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
     copy = spice.figures(probed.stdout)
