@@ -20,6 +20,12 @@ if abs(error_mv) gt 50
   quit 1
 end
 
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "slew bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
+  quit 1
+end
+
 tran 5n 9u
 
 * crossing levels

@@ -28,6 +28,12 @@ if abs(error_mv) gt 50
   echo "swing bench: the output is $&error_mv mV from VDD/2 with the source at VDD/2"
   quit 1
 end
+
+let tail_ua = 1e6 * abs($tail_current)
+if tail_ua lt $tail_least_ua
+  echo "swing bench: the tail carries $&tail_ua uA, under $tail_least_ua uA"
+  quit 1
+end
 let supply = v(vdd)
 let middle = v(inp)
 set supply = "$&supply"

@@ -7,6 +7,7 @@ import pytest
 
 from onepair import Kit, netlist, spice
 from onepair.blocks.opamp import Opamp
+from stand_ins import with_tail
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DRIVER = os.path.join(ROOT, "benches", "opamp_bench.py")
@@ -59,7 +60,7 @@ def slew_run(kit_name, path, folder):
 def stand_in_run(text, folder):
     """The slew bench on a behavioural stand-in, with a header of its own."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "opamp.spice").write_text(text)
+    (folder / "opamp.spice").write_text(with_tail(text))
     (folder / "header.spice").write_text(PLAIN_HEADER)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "opamp.spice"), SIGNOFF_DIR=str(folder))
