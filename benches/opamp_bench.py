@@ -157,8 +157,10 @@ def run(deck, folder, timeout=1800):
     with open(os.path.join(folder, "ngspice.out"), "w") as stream:
         stream.write(result.stdout + result.stderr)
     if result.returncode != 0:
+        # the deck's own reason first, since ngspice's closing lines can push it out of the tail
+        reasons = [line for line in result.stdout.splitlines() if re.match(r"^\w+ bench: ", line)]
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
-        raise BenchError(f"ngspice exited with status {result.returncode}:\n{tail}")
+        raise BenchError(f"ngspice exited with status {result.returncode}:\n" + "\n".join(reasons + [tail]))
     return result.stdout
 
 

@@ -74,13 +74,16 @@ def fake_pdk(root, combined=GRID, old=OLD_GRID, header=VALID, pclm=None):
         (parameters / f"parameters_fet_{corner}.spice").write_text(
             f".param sw_polycd = {{0.0+corner_factor*{cd}}} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)\n"
             f".param sw_activecd = {{0.0+corner_factor*{cd}}} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,5e-09,1)\n")
-    for model, kind, letter in (("sky130_fd_pr__nfet_01v8", "nmos", "n"), ("sky130_fd_pr__pfet_01v8", "pmos", "p")):
+    for model, kind, card in (("sky130_fd_pr__nfet_01v8", "nmos", "nshort_model"),
+                              ("sky130_fd_pr__nfet_01v8_lvt", "nmos", "nlowvt_model"),
+                              ("sky130_fd_pr__pfet_01v8", "pmos", "pshort_model")):
         path = root / "sky130A/libs.tech/combined/continuous/models_fet.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         with path.open("a") as stream:
             stream.write("\n".join([f".subckt  {model}  d g s b  mult=1", ".param  l = 1 w = 1",
-                                    f"M{model}  d g s b {letter}short_model l = {{l}} w = {{w}}",
-                                    *bin_lines(f"{letter}short_model", kind, combined, pclm), f".ends {model}", ""]))
+                                    f"M{model}  d g s b {card} l = {{l}} w = {{w}}",
+                                    *bin_lines(card, kind, combined, pclm if card != "nlowvt_model" else None),
+                                    f".ends {model}", ""]))
         path = root / f"sky130A/libs.ref/sky130_fd_pr/spice/{model}__tt.pm3.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join([f".subckt  {model} d g s b", ".param  l = 1 w = 1",

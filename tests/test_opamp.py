@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from onepair import Kit, netlist, spice
+from onepair import Kit, KitError, netlist, spice
 from onepair.blocks.opamp import ESTIMATES, VARIABLES, Opamp, SizesError, array_fingers, fingers, read_sizes, zero_resistor
 from onepair.primitives import patterns
 
@@ -416,3 +416,20 @@ def test_op_bench_fails_on_a_netlist_without_the_op_amp(tmp_path):
     assert result.returncode == 1
     assert "no subcircuit opamp" in result.stderr
     assert result.stdout == ""
+
+
+# the low-threshold pair on SKY130 (S4)
+
+def test_lvt_pair_goes_into_the_schematic_and_is_not_drawn():
+    amplifier = base("sky130")
+    lvt = Opamp(amplifier.kit, amplifier.sizes, amplifier.estimates, pair_device="nmos_lvt")
+    text = netlist.opamp(lvt)
+    pair = instances(text, "opamp", "Xpair_")
+    assert pair and all(line[5] == "sky130_fd_pr__nfet_01v8_lvt" for line in pair)
+    others = [line for line in instances(text, "opamp", "X") if not line[0].startswith("Xpair_")]
+    assert all("sky130_fd_pr__nfet_01v8_lvt" not in line for line in others)
+    import klayout.db as db
+    with pytest.raises(KitError, match="offered to schematics only"):
+        amplifier.kit.mos(db.Layout(), "nmos_lvt", 8000, 1000)
+    with pytest.raises(ValueError, match="not offered on ihp-sg13g2"):
+        Opamp(Kit("ihp-sg13g2"), amplifier.sizes, amplifier.estimates, pair_device="nmos_lvt")

@@ -30,6 +30,8 @@ STYLE = {
                "cascode_l": 1.0, "cascode_diode_w": 0.3, "cascode_density": 35},
 }
 
+# The slow-cold slew study favours the low-threshold pair on SKY130 (S4), which the kit offers
+# to schematics and does not draw yet.
 PAIR_DEVICES = {"sky130": ("nmos", "nmos_lvt"), "sg13g2": ("nmos",)}
 
 PORTS = ["inp", "inn", "out", "vdd", "vss"]

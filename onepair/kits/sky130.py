@@ -149,6 +149,8 @@ RULES = {
 DEVICES = {
     "nmos": {"model": "sky130_fd_pr__nfet_01v8", "w_min": ("difftap.2", 420), "l_min": ("poly.1a", 150)},
     "pmos": {"model": "sky130_fd_pr__pfet_01v8", "w_min": ("difftap.2", 420), "l_min": ("poly.1a", 150)},
+    "nmos_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "w_min": ("difftap.2", 420), "l_min": ("poly.1a", 150),
+                 "drawn": False},
 }
 
 TAPS = {"ptap": "psdm", "ntap": "nsdm"}
@@ -334,6 +336,8 @@ def draw_mos(layout, kind, w, l, fingers, name=None):
     The gates join in a poly bar above the diffusion, contacted up to met1.
     """
     spec = DEVICES[kind]
+    if not spec.get("drawn", True):
+        raise KitError(f"device '{kind}' ({spec['model']}) is offered to schematics only; its layout is not drawn yet")
     r = RULES
     cell = layout.create_cell(name or f"{kind}_w{w}_l{l}_f{fingers}")
     implant = "nsdm" if kind == "nmos" else "psdm"

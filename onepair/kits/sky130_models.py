@@ -10,6 +10,15 @@
 #   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__ss.pm3.spice: 180 bins, W 0.36 to 100 um, L 0.15 to 100 um
 #   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice: 180 bins, W 0.36 to 100 um, L 0.15 to 100 um
 #   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt_leak.pm3.spice: 180 bins, W 0.36 to 100 um, L 0.15 to 100 um
+# sky130_fd_pr__nfet_01v8_lvt
+#   sky130A/libs.tech/combined/continuous/models_fet.spice: 40 bins, W 0.42 to 1010 um, L 0.15 to 20.2 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__ff.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__fs.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__leak.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__sf.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__ss.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__tt.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
+#   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8_lvt__tt_leak.pm3.spice: 88 bins, W 0.42 to 100 um, L 0.15 to 100 um
 # sky130_fd_pr__pfet_01v8
 #   sky130A/libs.tech/combined/continuous/models_fet.spice: 48 bins, W 0.42 to 1010 um, L 0.15 to 20.2 um
 #   sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__ff.pm3.spice: 108 bins, W 0.42 to 100 um, L 0.15 to 100 um
@@ -24,6 +33,8 @@
 MODEL_RANGES = {
     "sky130_fd_pr__nfet_01v8": {"w": (420, 100000), "l": (150, 20200), "holes": [
         (420, 430, 18800, 20200, 'pclm of nshort_model.41 at ss'),
+    ]},
+    "sky130_fd_pr__nfet_01v8_lvt": {"w": (420, 100000), "l": (150, 20200), "holes": [
     ]},
     "sky130_fd_pr__pfet_01v8": {"w": (420, 100000), "l": (150, 20200), "holes": [
         (420, 460, 20075, 20200, 'pclm of pshort_model.41 at ff'),
