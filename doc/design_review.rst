@@ -141,7 +141,7 @@ A second reading of the plan and the specification found five more cases. We num
    * - S4 cold falling slew edge
      - At SKY130 1.62 V, ss and -40 C the falling slew edge takes the output, which is the inverting input in the follower, from 1.053 V to 0.567 V. Near the end of the edge the NMOS pair lacks the VGS to carry the tail.
      - In steps 6 and 7 the low-threshold ``sky130_fd_pr__nfet_01v8_lvt`` is considered for M1 and M2, and the slew bench is simulated at that crossing before layout.
-     - We ran one device of W 32 um and L 1 um (4 fingers of 8 um) at ss and -40 C with the drain at 1 V. ``nfet_01v8`` needs 0.643 V of VGS for 8 uA and 0.672 V for 16 uA, and passes 1.02 uA at 0.567 V and 0.044 uA at 0.467 V. The lvt device needs 0.535 V and 0.564 V, and passes 17.2 uA at 0.567 V and 1.25 uA at 0.467 V. The case holds for both at this size, because with 0.1 V left for the tail neither carries 16 uA at 0.567 V. The lvt device lowers the VGS for 16 uA by about 0.11 V. Note that ``slew_rate`` is a stretch row, so no binding row fails on this case.
+     - We ran one device of W 32 um and L 1 um (4 fingers of 8 um) at ss and -40 C with the drain at 1 V. ``nfet_01v8`` needs 0.643 V of VGS for 8 uA and 0.672 V for 16 uA, and passes 1.02 uA at 0.567 V and 0.044 uA at 0.467 V. The lvt device needs 0.535 V and 0.564 V, and passes 17.2 uA at 0.567 V and 1.25 uA at 0.467 V. The case holds for both at this size, because with 0.1 V left for the tail neither carries 16 uA at 0.567 V. The lvt device lowers the VGS for 16 uA by about 0.11 V. Note that ``slew_rate`` is a stretch row, so no binding row fails on this case. The slew bench on the SKY130 base point at 1.62 V, ss, -40 C, high R and C then read a rise of 5.99 V/us and a fall of 4.42 V/us with ``nfet_01v8`` (``sr_v_us`` 4.42), and 5.50 and 5.63 V/us with the pair's twelve lines on ``nfet_01v8_lvt`` (``sr_v_us`` 5.50), in the study "Falling slew edge at slow and cold", run at commit c08d362. The study takes the lvt device for the SKY130 pair from the sizing on. The kit offers it to schematics, the layout of step 7 will draw it, and the base point keeps ``nfet_01v8``.
    * - S5 CI without a verdict
      - CI passed when a ``signoff run`` died without printing a verdict, because only SIGNOFF FAIL and SIGNOFF ERROR were looked for.
      - Fixed in step 1. ``make test`` runs every configuration through ``scripts/signoff-gate``, which fails on any non-zero exit status of ``signoff run``, when the command is missing, and whenever the run's last line is not SIGNOFF PASS or SIGNOFF OPEN.
@@ -301,6 +301,13 @@ The S3 and S4 figures come from the two studies "Start-up of the bare reference 
 
    OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp
    OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
+
+The op-amp figures under R6, R7, R11, R14 and S4 come from the studies "Loop gain of the op-amp", "Offset of the op-amp under mismatch" and "Falling slew edge at slow and cold", each of which names its commit and command, and from the tests named in the table.
+
+.. code-block:: sh
+
+   signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300
+   PYTHONPATH=. .venv/bin/python doc/studies/slew_cold_edge/study.py
 
 The bias figures under R21 to R26 come from ``.ci/run`` on a fresh clone of commit cfe3bc9 (the two ``signoff run`` lines that its ``make test`` makes through ``scripts/signoff-gate``), and from the tables that the two scripts wrote at commits 7924189 and ed1efc7. The study "Corner spread of the bias reference" names its own run.
 

@@ -4,7 +4,7 @@ The SKY130 op-amp has an NMOS input pair of W 32 um and L 1 um per device (four 
 
 ## Setup
 
-The netlist is the SKY130 base point as `netlist.opamp` writes it. The lvt copy changes the model name on the twelve `Xpair_` lines (eight devices and four dummies) and nothing else. The kit has no lvt device yet, so an `Opamp` with `pair_device = "nmos_lvt"` stops in the kit as an unknown device, and the copy exists only inside the study's script. Both netlists run through the slew bench's driver with the model lines of each corner, so the figures are those that signoff would print.
+The netlist is the SKY130 base point as `netlist.opamp` writes it. The lvt copy changes the model name on the twelve `Xpair_` lines (eight devices and four dummies) and nothing else. When the study was run the kit had no lvt device, so the copy was made inside the study's script. The kit now offers `nmos_lvt` to schematics, and an `Opamp` with `pair_device = "nmos_lvt"` writes the same twelve lines (`tests/test_opamp.py`). Both netlists run through the slew bench's driver with the model lines of each corner, so the figures are those that signoff would print.
 
 The script also runs a copy of the slew deck with probes on the four fingers of M5 and checks that it prints the same `sr_v_us` as the bench. It reads the tail current on the upper flat, its average over each edge's window, and the tail current and tail voltage at the moment the falling edge crosses 0.35 VDD. A DC sweep of the follower in 5 mV steps gives the range of inputs over which the output stays within 10 mV of the input, starting from VDD/2.
 
@@ -57,7 +57,7 @@ The top of the range lies where M1 leaves saturation, about one threshold of M1 
 
 The slew result favours `nfet_01v8_lvt`. It lifts `sr_v_us` at slow and cold from 4.42 to 5.50 V/us, past the 5 V/us of the `slew_rate` row, and by 5 to 12 % at the CI corners. It costs 0.12 to 0.17 V at the top of the input range, which the bench's upper flat already exceeds with either device. Only the slew bench and the follower's DC transfer were run with the lvt pair. Gain, phase margin, offset, CMRR and PSRR with the lvt card were not run, and neither were mismatch samples. Note that `slew_rate` is a stretch row, so no binding row fails with either device.
 
-The choice of device belongs to the sizing and the op-amp steps, and the kit needs an lvt NMOS before `Opamp` can build such a pair.
+We therefore take `nfet_01v8_lvt` for the SKY130 input pair. The sizing will sweep its device tables on the lvt card, and the layout will draw the device with its implant, which the kit does not do yet (it refuses to draw `nmos_lvt`). The base point keeps `nfet_01v8`, so that the figures of the other op-amp studies and of `signoff run` in this step all describe one netlist. The loss at the top of the input range has to be checked by the sizing, since a lower top also lowers the level up to which the follower of every bench can follow.
 
 ## Run
 
