@@ -433,3 +433,22 @@ def test_lvt_pair_goes_into_the_schematic_and_is_not_drawn():
         amplifier.kit.mos(db.Layout(), "nmos_lvt", 8000, 1000)
     with pytest.raises(ValueError, match="not offered on ihp-sg13g2"):
         Opamp(Kit("ihp-sg13g2"), amplifier.sizes, amplifier.estimates, pair_device="nmos_lvt")
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_base_point_estimates_are_those_of_their_script(kit, tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "opamp-estimates"), BASE[kit],
+                             "--folder", str(tmp_path)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    printed = spice.figures(result.stdout)
+    committed = read_sizes(BASE[kit])["estimates"]
+    for name in ESTIMATES:
+        assert abs(printed[name] / committed[name] - 1) < 0.005, name
+
+
+def test_estimates_script_fails_on_a_bad_sizes_file(tmp_path):
+    (tmp_path / "sizes.toml").write_text(GOOD.replace("[sizes]", "[size]"))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "opamp-estimates"), str(tmp_path / "sizes.toml")],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1 and "no [sizes] table" in result.stderr
