@@ -253,6 +253,10 @@ into the fingers that the layout will draw: fingers of at most 8 um on SKY130 an
 an even count for the pair and the load, rows of at most eight units for M6 and M7, and two
 dummies for every row. Cc is a multiple of eight units of at most 100 fF.
 
+On SKY130 a sizes file may set `pair_device = "nmos_lvt"`, which puts the pair on
+`sky130_fd_pr__nfet_01v8_lvt`. The study "Falling slew edge at slow and cold" takes that device for
+the pair, and the kit offers it to schematics only until its layout is drawn.
+
 `cells/opamp_base_sky130.toml` and `cells/opamp_base_sg13g2.toml` are the base points, taken from
 the budget of the Onepair architecture (section The op-amp), each value with its reason. The sizing
 search will replace them with front rows.
@@ -261,6 +265,27 @@ search will replace them with front rows.
 the four locked corners with seven benches, each a deck in `benches/` that
 `benches/opamp_bench.py` runs on signoff's netlist. With no layout, signoff judges each row's
 `ROW/schematic` item on the schematic, and the rows themselves are on the pending list.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| loop | the follower, its feedback wire broken by Middlebrook's double injection | `dc_gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` from the continuous phase |
+| op | the follower at VDD/2 | `idd_ua`, and on SG13G2 `m7_sat_margin_mv` and `m7c_sat_margin_mv` |
+| offset | the follower at VDD/2 | `vos_mv`, the output less the input |
+| psrr | the follower, an AC signal on VDD | `psrr_10k_db`, the supply signal over the output's at 10 kHz |
+| slew | the follower, input steps from VDD/4 to 3 VDD/4 and back | `sr_v_us`, the slower edge from 20 % to 80 % |
+| cmrr | open loop, biased through 1 GH from out to inn | `cmrr_db` at 10 Hz |
+| swing | an inverting stage of gain -1 with the inputs at VDD/2 | `headroom_high_v`, `headroom_low_v`, where the open-loop gain is 6 dB down |
+
+Every deck quits with status 1, and prints no figure, when its operating point is wrong: an output
+more than 50 mV from where it belongs, or a tail current under 0.3 of its typical value, which the
+script reads through a 0 V source that it puts in series with every finger of M5. The script also
+fails on a netlist without the `opamp` subcircuit and on a figure that is missing or is not a
+finite number. The loop bench quits as well when the phase at 10 Hz is more than 5 deg from zero
+or the loop gain crosses 0 dB other than exactly once, since a wrapped phase would pass an unstable
+loop. On SG13G2 the op bench reads the saturation voltages of M7 and M7c from one finger of each,
+held by controlled sources at the terminal voltages of the real devices, so that the figure needs
+no device names and will also serve the extracted netlist. `opamp_sg13g2` holds both margins to at
+least 50 mV as rows of its own.
 
 ## Checks
 
@@ -319,11 +344,12 @@ and without these lines.
 | onepair/kits | layer map, rule table and device drawing for each kit |
 | onepair/primitives | unit patterns, guard ring, MOS array, mirror, pair, capacitor array, resistor |
 | onepair/route.py | the router: wires on tracks, via stacks and a spacing check over every net |
-| onepair/blocks | the bias reference, placed and routed from primitives, and its tables in `data` |
+| onepair/blocks | the bias reference, placed and routed from primitives, its tables in `data`, and the op-amp's parts |
 | onepair/checks | the centroid, ring, latch-up and wide-metal spacing checks |
 | onepair/netlist.py | schematic netlists from cell parameters |
-| benches | ngspice testbenches, one for each bench of the specification |
+| benches | ngspice testbenches, one for each bench of the specification, and the scripts that stage them |
+| cells | the op-amp's sizes files |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest suite, with cases (our inputs), fixtures and faults |
 | doc | design notes (`primitives.md`), the design review table and studies |
-| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, and `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables |
+| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables, and `opamp-estimates`, which prints the estimates of a sizes file |
