@@ -215,7 +215,7 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
      - ``fast_hot`` gave 1.48 and 1.67 times the typical current and slow-cold 0.70 and 0.63. The budget left out the start-up's sense copy and the SG13G2 cascode leg.
      - high
      - The cell has both legs, a quarter of the reference each. ``scripts/bias-corner-table`` writes the current and its factor against tt at every corner of the configuration, slow-cold included, from the ref bench on the extracted cell, into ``onepair/blocks/data/bias_corners_KIT.csv`` for the sizing.
-     - The corner tables, and ``tests/test_bias_corner_table.py`` (a hand factor, a missing or garbled ``values.csv``, a missing corner, a schematic figure). The op-amp's supply current at ``fast_hot`` follows in steps 7 and 8.
+     - The corner tables, and ``tests/test_bias_corner_table.py`` (a hand factor, a missing or garbled ``values.csv``, a missing corner, a schematic figure). On the schematics of the op-amp's base points ``op.idd_ua`` reads 110.8 uA (SKY130) and 139.4 uA (SG13G2) at ``fast_hot``, under the 150 uA row, and ``tests/test_opamp.py`` holds the op bench's figure within 1 % of the reference's legs, M8, M5 and M7 read from the devices.
    * - R23 corner spread out of reach
      - The plain core moved +48 % and +67 % at ``fast_hot`` and -30 % and -37 % at slow-cold, and ``rhigh`` +176 %.
      - medium
@@ -235,7 +235,7 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
      - The cascode diode's gate rises from cold to hot while M8's gate falls, so most diode sizes leave M7 or M7c out of saturation somewhere.
      - medium
      - The diode's W and L are parameters of the cell for the op-amp builder. The signed-off cell uses W 0.3 um, L 3.5 um, and both benches print the saturation margins of a stand-in M8, M7 (W 120 um, L 4 um) and M7c (W 120 um, L 1 um).
-     - The startup bench's margins on the extracted SG13G2 cell, at least 58.9 mV on M7 and 69.5 mV on M7c at every corner. The op bench of step 8 holds the op-amp's own margins.
+     - The startup bench's margins on the extracted SG13G2 cell, at least 58.9 mV on M7 and 69.5 mV on M7c at every corner. The op-amp's op bench now holds its own margins in the rows ``m7_saturation`` and ``m7c_saturation`` of ``opamp_sg13g2``. On the schematic of the base point the reference's diode at 29.2 times M7c's current density, the density of the stand-in above, left M7 45.4 mV at fast, so the op-amp builder runs it at 35 times, which reads 60.4 mV on M7 (fast) and 60.7 mV on M7c (slow) at the least.
 
 Op-amp budget findings
 ----------------------
@@ -255,12 +255,12 @@ R27 and R28 come from the review's schematic run of the plan's SKY130 budget (pa
      - 40 mismatch samples at tt gave a mean of 1.20 mV and one sigma of 2.05 mV, so the mean plus three sigma is 7.3 mV against 6 mV. The pair alone gives about 0.9 mV of sigma at 32 um2, and the 1.2 mV mean comes from M6's current density not matching M4's.
      - high
      - The offset equation carries the systematic term and judges the mean plus three sigma, the load grows in L rather than W, and the search keeps 20 % margin on that sum.
-     - Step 6, with the sizing's offset row against a 300-sample ``signoff sim`` of the chosen point, and steps 7 and 8, with the offset row of ``opamp_sky130`` and ``opamp_sg13g2``.
+     - Step 6, with the sizing's offset row against a 300-sample ``signoff sim`` of the chosen point, and steps 7 and 8, with the offset row of ``opamp_sky130`` and ``opamp_sg13g2``. The base points, with a SKY130 load of W 16 L 3 (48 um2), read -2.12 to 5.13 mV (SKY130) and -1.26 to 2.37 mV (SG13G2) at three sigma on the schematic in the row's 40 samples, and -1.49 to 4.75 mV on SKY130 over 300 samples (study "Offset of the op-amp under mismatch").
    * - R28 PSRR at slow-cold
      - PSRR at 10 kHz read 49.2 dB at ss, 1.62 V and -40 C with M5 of 5 units, 51.2 dB with 4 and 47.3 dB with 6. At the CI corners it was 50.7 dB or more.
      - medium
      - The equations carry PSRR at 10 kHz at each corner and at slow-cold with 2 dB of margin, and the crossings run it on the extracted netlist.
-     - Step 6, with the table of equations against ngspice at slow-cold, and step 10.
+     - Step 6, with the table of equations against ngspice at slow-cold, and step 10. The SKY130 base point reads 49.4 dB at the slow corner on the schematic, a miss listed in the pending list until the sizing replaces the base point, and SG13G2 53.8 dB.
 
 Reference as built
 ------------------
