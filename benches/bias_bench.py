@@ -12,10 +12,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(BENCHES))
+
+from onepair import spice  # noqa: E402
 LOADS = {"sky130": "bias_load_sky130.sp", "ihp-sg13g2": "bias_load_sg13g2.sp"}
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 
@@ -101,23 +103,6 @@ def stage(bench, kit, design_ua, header, netlist, folder):
     return deck
 
 
-def run(deck, folder, timeout=1800):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {timeout} s") from None
-    with open(os.path.join(folder, "ngspice.out"), "w") as stream:
-        stream.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
-        raise BenchError(f"ngspice exited with status {result.returncode}:\n{tail}")
-    return result.stdout
-
-
 def figures(output):
     return [(match.group(1), match.group(2)) for match in map(FIGURE.match, output.splitlines()) if match]
 
@@ -140,8 +125,8 @@ def main(argv=None):
         folder = paths["SIGNOFF_DIR"]
         deck = stage(arguments.bench, arguments.kit, arguments.design_ua, paths["SIGNOFF_HEADER"],
                      paths["SIGNOFF_NETLIST"], folder)
-        output = run(deck, folder)
-    except (BenchError, OSError) as error:
+        output = spice.run_deck(deck, folder)
+    except (BenchError, spice.DeckError, OSError) as error:
         print(f"bias_bench: {arguments.bench}: {error}", file=sys.stderr)
         return 1
     found = figures(output)

@@ -17,11 +17,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
+sys.path.insert(0, ROOT)
+
+from onepair import spice  # noqa: E402
 KITS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 PORTS = ["inp", "inn", "out", "vdd", "vss"]
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -145,25 +147,6 @@ def stage(bench, kit, sizes, header, netlist, folder):
     return deck
 
 
-def run(deck, folder, timeout=1800):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
-                                env=environment, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {timeout} s") from None
-    with open(os.path.join(folder, "ngspice.out"), "w") as stream:
-        stream.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        # the deck's own reason first, since ngspice's closing lines can push it out of the tail
-        reasons = [line for line in result.stdout.splitlines() if re.match(r"^\w+ bench: ", line)]
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
-        raise BenchError(f"ngspice exited with status {result.returncode}:\n" + "\n".join(reasons + [tail]))
-    return result.stdout
-
-
 def figures(output, names):
     """The figures that ngspice printed. Each of `names` must be printed once as a finite number,
     and any other `name = number` line is passed on as it stands."""
@@ -214,9 +197,9 @@ def main(argv=None):
         folder = paths["SIGNOFF_DIR"]
         deck = stage(arguments.bench, arguments.kit, arguments.sizes, paths["SIGNOFF_HEADER"],
                      paths["SIGNOFF_NETLIST"], folder)
-        output = run(deck, folder)
+        output = spice.run_deck(deck, folder)
         found = figures(output, names)
-    except (BenchError, OSError, ValueError) as error:
+    except (BenchError, spice.DeckError, OSError, ValueError) as error:
         print(f"opamp_bench: {arguments.bench}: {error}", file=sys.stderr)
         return 1
     for line in output.splitlines():
@@ -228,5 +211,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, ROOT)
     sys.exit(main())

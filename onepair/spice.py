@@ -84,3 +84,30 @@ def command_bench(kit, command, netlist, folder, timeout=900):
     variables = environment(kit, folder)
     variables.update(SIGNOFF_HEADER=models, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
     return subprocess.run(command, capture_output=True, text=True, env=variables, timeout=timeout)
+
+
+class DeckError(Exception):
+    pass
+
+
+def run_deck(deck, folder, timeout=1800):
+    """Run one deck in batch mode in its folder with one thread, keep its output in ngspice.out, and return stdout.
+
+    A failed run raises DeckError with the deck's own reasons (lines such as "loop bench: ...")
+    first, since ngspice's closing lines can push them out of the tail that follows.
+    """
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
+                                env=environment, timeout=timeout)
+    except FileNotFoundError:
+        raise DeckError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DeckError(f"ngspice ran past {timeout} s") from None
+    with open(os.path.join(folder, "ngspice.out"), "w") as stream:
+        stream.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        reasons = [line for line in result.stdout.splitlines() if re.match(r"^\w+ bench: ", line)]
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
+        raise DeckError(f"ngspice exited with status {result.returncode}:\n" + "\n".join(reasons + [tail]))
+    return result.stdout

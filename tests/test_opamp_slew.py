@@ -5,17 +5,11 @@ import sys
 
 import pytest
 
-from onepair import Kit, netlist, spice
-from onepair.blocks.opamp import Opamp
-from stand_ins import with_tail
+from onepair import Kit, spice
+from stand_ins import DRIVER, ROOT, SIZES, schematic, stand_in_run
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DRIVER = os.path.join(ROOT, "benches", "opamp_bench.py")
-SIZES = {"sky130": "cells/opamp_base_sky130.toml", "ihp-sg13g2": "cells/opamp_base_sg13g2.toml"}
 LOAD_F = 2e-12
 
-# Stand-ins use no kit device, so their header holds the supply and temperature alone.
-PLAIN_HEADER = ".temp 27\n.param vdd=1.8\n"
 
 # A transconductance into the bench's load, clamped at the rise and fall currents, so each
 # edge slews at exactly its current over 2 pF.
@@ -39,33 +33,10 @@ Eout out vss far vss 1
 """
 
 
-def schematic(kit_name, folder, edit=None):
-    """The base point's netlist in `folder`, with `edit` applied to its text."""
-    amplifier = Opamp.from_file(os.path.join(ROOT, SIZES[kit_name]), kit_name)
-    text = netlist.opamp(amplifier)
-    if edit:
-        text = edit(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "opamp.spice"
-    path.write_text(text)
-    return path
-
-
 def slew_run(kit_name, path, folder):
     """The slew bench through its driver at tt, as signoff runs it."""
     command = [sys.executable, DRIVER, "slew", "--kit", kit_name, "--sizes", os.path.join(ROOT, SIZES[kit_name])]
     return spice.command_bench(Kit(kit_name), command, str(path), str(folder))
-
-
-def stand_in_run(text, folder):
-    """The slew bench on a behavioural stand-in, with a header of its own."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "opamp.spice").write_text(with_tail(text))
-    (folder / "header.spice").write_text(PLAIN_HEADER)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_HEADER=str(folder / "header.spice"),
-                       SIGNOFF_NETLIST=str(folder / "opamp.spice"), SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, DRIVER, "slew", "--kit", "sky130"], capture_output=True, text=True,
-                          env=environment, cwd=ROOT, timeout=300)
 
 
 def instances(text, prefix):
@@ -161,7 +132,7 @@ def test_weak_sink_slows_the_falling_edge_alone(tmp_path):
 @pytest.mark.parametrize("rise_ua, fall_ua", [(10, 20), (20, 10)])
 def test_each_edge_reads_its_own_current_over_the_load(tmp_path, rise_ua, fall_ua):
     text = SLEWING.format(rise=f"{rise_ua}u", fall=f"{fall_ua}u", offset=0)
-    result = stand_in_run(text, tmp_path)
+    result = stand_in_run("slew", text, tmp_path)
     assert result.returncode == 0, result.stderr
     figures = spice.figures(result.stdout)
     assert figures["sr_rise_v_us"] == pytest.approx(rise_ua * 1e-6 / LOAD_F / 1e6, rel=0.01)
@@ -171,7 +142,7 @@ def test_each_edge_reads_its_own_current_over_the_load(tmp_path, rise_ua, fall_u
 
 @pytest.mark.parametrize("offset_mv, passes", [(45, True), (55, False), (-55, False)])
 def test_follower_off_its_input_prints_no_figure(tmp_path, offset_mv, passes):
-    result = stand_in_run(SLEWING.format(rise="20u", fall="20u", offset=offset_mv / 1000), tmp_path)
+    result = stand_in_run("slew", SLEWING.format(rise="20u", fall="20u", offset=offset_mv / 1000), tmp_path)
     print(result.stdout, result.stderr)
     assert (result.returncode == 0) == passes
     if not passes:
@@ -183,7 +154,7 @@ def test_follower_off_its_input_prints_no_figure(tmp_path, offset_mv, passes):
 # the rising edge no 20 % crossing.
 @pytest.mark.parametrize("low, high, passes", [(0, 1.18, True), (0, 1.16, False), (0.62, 1.8, True), (0.64, 1.8, False)])
 def test_clamped_output_that_misses_a_crossing_fails(tmp_path, low, high, passes):
-    result = stand_in_run(CLAMPED.format(low=low, high=high), tmp_path)
+    result = stand_in_run("slew", CLAMPED.format(low=low, high=high), tmp_path)
     print(result.stdout, result.stderr)
     assert (result.returncode == 0) == passes
     if not passes:
@@ -194,7 +165,7 @@ def test_clamped_output_that_misses_a_crossing_fails(tmp_path, low, high, passes
 # The falling edge has 4 us to cover 0.72 V down to 0.63 V, which takes 0.36 uA into 2 pF.
 @pytest.mark.parametrize("fall_ua, passes", [(0.4, True), (0.32, False)])
 def test_falling_edge_that_ends_after_the_run_fails(tmp_path, fall_ua, passes):
-    result = stand_in_run(SLEWING.format(rise="20u", fall=f"{fall_ua}u", offset=0), tmp_path)
+    result = stand_in_run("slew", SLEWING.format(rise="20u", fall=f"{fall_ua}u", offset=0), tmp_path)
     print(result.stdout, result.stderr)
     assert (result.returncode == 0) == passes
     if passes:
@@ -206,7 +177,7 @@ def test_falling_edge_that_ends_after_the_run_fails(tmp_path, fall_ua, passes):
 # The input falls 4 us after it rises.
 @pytest.mark.parametrize("delay_us, passes", [(3.9, True), (4.1, False)])
 def test_rising_edge_must_end_before_the_input_falls(tmp_path, delay_us, passes):
-    result = stand_in_run(DELAYED.format(delay=f"{delay_us}u"), tmp_path)
+    result = stand_in_run("slew", DELAYED.format(delay=f"{delay_us}u"), tmp_path)
     print(result.stdout, result.stderr)
     assert (result.returncode == 0) == passes
     if not passes:
@@ -215,6 +186,6 @@ def test_rising_edge_must_end_before_the_input_falls(tmp_path, delay_us, passes)
 
 def test_netlist_without_the_op_amp_fails(tmp_path):
     text = SLEWING.format(rise="20u", fall="20u", offset=0).replace("opamp", "amplifier")
-    result = stand_in_run(text, tmp_path)
+    result = stand_in_run("slew", text, tmp_path)
     assert result.returncode == 1
     assert "the netlist has no subcircuit opamp" in result.stderr

@@ -6,17 +6,11 @@ import sys
 
 import pytest
 
-from onepair import Kit, netlist, spice
-from onepair.blocks.opamp import Opamp
-from stand_ins import with_tail
+from onepair import Kit, spice
+from stand_ins import DRIVER, ROOT, SIZES, schematic, stand_in_run
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DRIVER = os.path.join(ROOT, "benches", "opamp_bench.py")
-SIZES = {"sky130": "cells/opamp_base_sky130.toml", "ihp-sg13g2": "cells/opamp_base_sg13g2.toml"}
 THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
 
-# Stand-ins use no kit device, so their header holds the supply and temperature alone.
-PLAIN_HEADER = ".temp 27\n.param vdd=1.8\n"
 
 # Output VDD/2 + S tanh(A d / S) for an input difference d, with its own S on each side. Its
 # gain A (1 - x^2) at VDD/2 + x S is 6 dB down at x = sqrt(1 - 10^(-6/20)). At the default
@@ -41,35 +35,12 @@ def stand_in(gain=1000, high=0.6, low=0.6):
     return SATURATING.format(high=side(gain, high), low=side(gain, low))
 
 
-def schematic(kit_name, folder, edit=None):
-    """The base point's netlist in `folder`, with `edit` applied to its text."""
-    amplifier = Opamp.from_file(os.path.join(ROOT, SIZES[kit_name]), kit_name)
-    text = netlist.opamp(amplifier)
-    if edit:
-        text = edit(text)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "opamp.spice"
-    path.write_text(text)
-    return path
-
-
 def swing_run(kit_name, path, folder):
     """The swing bench through its driver at tt, as signoff runs it."""
     command = [sys.executable, DRIVER, "swing", "--kit", kit_name, "--sizes", os.path.join(ROOT, SIZES[kit_name])]
     result = spice.command_bench(Kit(kit_name), command, str(path), str(folder))
     assert result.returncode == 0, result.stderr
     return spice.figures(result.stdout)
-
-
-def stand_in_run(text, folder):
-    """The swing bench on a behavioural stand-in, with a header of its own."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "opamp.spice").write_text(with_tail(text))
-    (folder / "header.spice").write_text(PLAIN_HEADER)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", SIGNOFF_HEADER=str(folder / "header.spice"),
-                       SIGNOFF_NETLIST=str(folder / "opamp.spice"), SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, DRIVER, "swing", "--kit", "sky130"], capture_output=True, text=True,
-                          env=environment, cwd=ROOT, timeout=300)
 
 
 def saturation_voltages(kit, path, folder):
@@ -161,7 +132,7 @@ def test_narrower_driver_raises_the_high_headroom_alone(base, tmp_path):
 
 @pytest.mark.parametrize("high, low", [(0.6, 0.6), (0.6, 0.3), (0.3, 0.6)])
 def test_headrooms_land_on_the_6_db_points_of_each_side(tmp_path, high, low):
-    result = stand_in_run(stand_in(high=high, low=low), tmp_path)
+    result = stand_in_run("swing", stand_in(high=high, low=low), tmp_path)
     assert result.returncode == 0, result.stderr
     figures = spice.figures(result.stdout)
     assert figures["gain_mid_db"] == pytest.approx(60, abs=0.01)
@@ -171,7 +142,7 @@ def test_headrooms_land_on_the_6_db_points_of_each_side(tmp_path, high, low):
 
 @pytest.mark.parametrize("high, low, name", [(None, 0.6, "high"), (0.6, None, "low")])
 def test_side_that_never_loses_6_db_fails(tmp_path, high, low, name):
-    result = stand_in_run(stand_in(high=high, low=low), tmp_path)
+    result = stand_in_run("swing", stand_in(high=high, low=low), tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 1
     assert f"the gain stays within 6 dB of its value at VDD/2 up to the end of the {name} side" in result.stderr
@@ -182,7 +153,7 @@ def test_point_whose_ac_run_fails_stops_the_scan(tmp_path):
     """Above 1.2 V at the output a floating node makes the matrix singular."""
     floating = stand_in().replace(".ends opamp", "Ifeed vss loose 1u\n"
                                   "Bhold loose vss i = v(loose) * (v(out) < 1.2 ? 1 : 0)\n.ends opamp")
-    result = stand_in_run(floating, tmp_path)
+    result = stand_in_run("swing", floating, tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 1
     assert "ngspice exited with status 1" in result.stderr
@@ -191,7 +162,7 @@ def test_point_whose_ac_run_fails_stops_the_scan(tmp_path):
 
 @pytest.mark.parametrize("gain, passes", [(2.1, True), (1.9, False)])
 def test_gain_at_mid_supply_under_6_db_fails(tmp_path, gain, passes):
-    result = stand_in_run(stand_in(gain=gain, high=0.2, low=0.2), tmp_path)
+    result = stand_in_run("swing", stand_in(gain=gain, high=0.2, low=0.2), tmp_path)
     print(result.stdout, result.stderr)
     assert (result.returncode == 0) == passes
     if not passes:
@@ -199,18 +170,18 @@ def test_gain_at_mid_supply_under_6_db_fails(tmp_path, gain, passes):
 
 
 def test_dead_output_fails(tmp_path):
-    result = stand_in_run(".subckt opamp inp inn out vdd vss\nVdead out vss 0.9\n.ends opamp\n", tmp_path)
+    result = stand_in_run("swing", ".subckt opamp inp inn out vdd vss\nVdead out vss 0.9\n.ends opamp\n", tmp_path)
     assert result.returncode == 1
     assert "the open-loop gain at VDD/2 reads -INF dB" in result.stderr
 
 
 def test_output_off_mid_supply_fails(tmp_path):
-    result = stand_in_run(".subckt opamp inp inn out vdd vss\nVdead out vss 0.96\n.ends opamp\n", tmp_path)
+    result = stand_in_run("swing", ".subckt opamp inp inn out vdd vss\nVdead out vss 0.96\n.ends opamp\n", tmp_path)
     assert result.returncode == 1
     assert "the output is 60 mV from VDD/2" in result.stderr
 
 
 def test_netlist_without_the_op_amp_fails(tmp_path):
-    result = stand_in_run(stand_in().replace("opamp", "amplifier"), tmp_path)
+    result = stand_in_run("swing", stand_in().replace("opamp", "amplifier"), tmp_path)
     assert result.returncode == 1
     assert "the netlist has no subcircuit opamp" in result.stderr

@@ -11,7 +11,7 @@ the core is off.
 import math
 import os
 
-from .parts import Part
+from .parts import Part, find
 
 CURRENT_RANGE_UA = (2.0, 20.0)
 
@@ -229,10 +229,7 @@ class Bias:
         return parts
 
     def part(self, name):
-        for part in self.parts:
-            if part.name == name:
-                return part
-        raise KeyError(name)
+        return find(self.parts, name)
 
     def resistor_um(self):
         return sum(self.resistor)

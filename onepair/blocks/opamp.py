@@ -11,7 +11,7 @@ import math
 import tomllib
 
 from .bias import SEGMENT_MAX_UM, Bias, has_cascode
-from .parts import Part
+from .parts import Part, find
 
 # Sizes of the decision variables, W and L in um, Cc in pF and Ibias in uA.
 VARIABLES = ("w1", "l1", "w3", "l3", "w5", "l5", "w6", "l6", "w7", "l7", "cc_pf", "ibias_ua")
@@ -215,10 +215,7 @@ class Opamp:
         return parts
 
     def part(self, name):
-        for part in self.parts:
-            if part.name == name:
-                return part
-        raise KeyError(name)
+        return find(self.parts, name)
 
     def bias_nets(self):
         """The nets of the reference's pins inside the op-amp."""

@@ -42,3 +42,11 @@ class Part:
 
     def net(self, pin):
         return self.nets.get(pin, f"{self.name}_{pin}")
+
+
+def find(parts, name):
+    """The part of a block by its name."""
+    for part in parts:
+        if part.name == name:
+            return part
+    raise KeyError(name)
