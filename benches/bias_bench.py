@@ -114,17 +114,8 @@ def main(argv=None):
     parser.add_argument("--design-ua", type=float, required=True)
     arguments = parser.parse_args(argv)
     try:
-        paths = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            paths[name] = os.environ.get(name)
-            if not paths[name]:
-                raise BenchError(f"{name} is not set")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.path.isfile(paths[name]):
-                raise BenchError(f"{name} {paths[name]} is not a file")
-        folder = paths["SIGNOFF_DIR"]
-        deck = stage(arguments.bench, arguments.kit, arguments.design_ua, paths["SIGNOFF_HEADER"],
-                     paths["SIGNOFF_NETLIST"], folder)
+        header, schematic, folder = spice.signoff_paths()
+        deck = stage(arguments.bench, arguments.kit, arguments.design_ua, header, schematic, folder)
         output = spice.run_deck(deck, folder)
     except (BenchError, spice.DeckError, OSError) as error:
         print(f"bias_bench: {arguments.bench}: {error}", file=sys.stderr)

@@ -186,17 +186,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     names = FIGURES[arguments.bench] + KIT_FIGURES.get((arguments.bench, KITS[arguments.kit]), [])
     try:
-        paths = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            paths[name] = os.environ.get(name)
-            if not paths[name]:
-                raise BenchError(f"{name} is not set")
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.path.isfile(paths[name]):
-                raise BenchError(f"{name} {paths[name]} is not a file")
-        folder = paths["SIGNOFF_DIR"]
-        deck = stage(arguments.bench, arguments.kit, arguments.sizes, paths["SIGNOFF_HEADER"],
-                     paths["SIGNOFF_NETLIST"], folder)
+        header, schematic, folder = spice.signoff_paths()
+        deck = stage(arguments.bench, arguments.kit, arguments.sizes, header, schematic, folder)
         output = spice.run_deck(deck, folder)
         found = figures(output, names)
     except (BenchError, spice.DeckError, OSError, ValueError) as error:

@@ -90,6 +90,19 @@ class DeckError(Exception):
     pass
 
 
+def signoff_paths():
+    """The header, netlist and run folder that signoff hands a command bench, each of which must be there."""
+    paths = {}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        paths[name] = os.environ.get(name)
+        if not paths[name]:
+            raise DeckError(f"{name} is not set")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(paths[name]):
+            raise DeckError(f"{name} {paths[name]} is not a file")
+    return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
+
+
 def run_deck(deck, folder, timeout=1800):
     """Run one deck in batch mode in its folder with one thread, keep its output in ngspice.out, and return stdout.
 

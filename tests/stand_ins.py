@@ -4,7 +4,7 @@ import os
 import subprocess
 import sys
 
-from onepair import netlist
+from onepair import netlist, spice
 from onepair.blocks.opamp import Opamp
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -56,3 +56,21 @@ def stand_in_run(bench, text, folder):
                        SIGNOFF_NETLIST=str(folder / "opamp.spice"), SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, DRIVER, bench, "--kit", "sky130"], capture_output=True, text=True,
                           env=environment, cwd=ROOT, timeout=300)
+
+
+def follower_values(kit, path, folder, probes, title="Operating point of the follower"):
+    """Values of `probes` (name to expression) in the follower at VDD/2 and 2 pF, at tt."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(spice.header(kit))
+    lets = "".join(f"let {name} = {expression}\necho \"{name} = $&{name}\"\n" for name, expression in probes.items())
+    deck = (f"{title}\n.include header.spice\n.include {path}\n"
+            "Vdd vdd 0 {vdd}\nVin inp 0 {vdd/2}\nXdut inp out out vdd 0 opamp\nCL out 0 2p\n"
+            f".control\nset num_threads=1\nop\n{lets}.endc\n.end\n")
+    (folder / "op.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                            env=spice.environment(kit, str(folder)), timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    values = spice.figures(result.stdout)
+    missing = [name for name in probes if name not in values]
+    assert not missing, f"ngspice printed no {', '.join(missing)}"
+    return values

@@ -1,13 +1,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import pytest
 
 from onepair import Kit, spice
-from stand_ins import DRIVER, ROOT, SIZES, schematic, stand_in_run
+from stand_ins import DRIVER, ROOT, SIZES, follower_values, schematic, stand_in_run
 
 THERMAL_V = 1.380649e-23 * 300.15 / 1.602176634e-19
 
@@ -56,20 +55,7 @@ def saturation_voltages(kit, path, folder):
         prefix = "m" if kit.short_name == "sky130" else "n"
         probes[part] = f"@{prefix}.xdut.{name}.{prefix}{model}[{parameter}]"
     assert "driver" in probes and "sink" in probes, "the netlist has no M6 or M7"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.header(kit))
-    lets = "".join(f"let {name} = {expression}\necho \"{name} = $&{name}\"\n" for name, expression in probes.items())
-    deck = (f"Saturation voltages of the output devices\n.include header.spice\n.include {path}\n"
-            "Vdd vdd 0 {vdd}\nVin inp 0 {vdd/2}\nXdut inp out out vdd 0 opamp\nCL out 0 2p\n"
-            f".control\nset num_threads=1\nop\n{lets}.endc\n.end\n")
-    (folder / "op.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=spice.environment(kit, str(folder)), timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    values = spice.figures(result.stdout)
-    missing = [name for name in probes if name not in values]
-    assert not missing, f"ngspice printed no {', '.join(missing)}"
-    return values
+    return follower_values(kit, path, folder, probes, "Saturation voltages of the output devices")
 
 
 def narrower_driver(text):
