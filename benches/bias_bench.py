@@ -33,11 +33,6 @@ class BenchError(Exception):
     pass
 
 
-def base_net(name):
-    """The schematic net of an extracted piece (su__label3xt0 is a piece of su)."""
-    return name.split("__")[0]
-
-
 def probe_startup(text, subcircuit="bias"):
     """The netlist with a 0 V source, vstartup, in series with the drain of the start-up device.
 
@@ -61,7 +56,7 @@ def probe_startup(text, subcircuit="bias"):
             inside = False
         elif inside and keyword[0] in "xrcvm":
             nets.update(word for word in words[1:] if "=" not in word)
-            if keyword.startswith("x") and len(words) >= 6 and base_net(words[2]) == STARTUP_GATE:
+            if keyword.startswith("x") and len(words) >= 6 and spice.base_net(words[2]) == STARTUP_GATE:
                 found.append(index)
     if not seen:
         raise BenchError(f"the netlist has no subcircuit {subcircuit}")

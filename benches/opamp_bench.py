@@ -57,11 +57,6 @@ def check_netlist(text, subcircuit="opamp"):
     raise BenchError(f"the netlist has no subcircuit {subcircuit}")
 
 
-def base_net(name):
-    """The schematic net of an extracted piece (tail__3 is a piece of tail)."""
-    return name.split("__")[0]
-
-
 def probe_tail(text, subcircuit="opamp"):
     """The netlist with a 0 V source in series with the drain of every finger of M5, the device
     inside the subcircuit with its drain on tail and its gate on nbias, and the probes' names."""
@@ -77,8 +72,8 @@ def probe_tail(text, subcircuit="opamp"):
             inside = True
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x") and len(words) >= 6 and base_net(words[1]) == "tail" \
-                and base_net(words[2]) == "nbias":
+        elif inside and keyword.startswith("x") and len(words) >= 6 and spice.base_net(words[1]) == "tail" \
+                and spice.base_net(words[2]) == "nbias":
             name = f"vtail_probe{len(probes) + 1}"
             drain = words[1]
             words[1] = f"tail_probe{len(probes) + 1}"
@@ -96,33 +91,30 @@ def probe_lines(probes, ibias_ua):
             f"set tail_least_ua = {least:g}\n.endc\n")
 
 
-def kit_lines(bench, kit, sizes):
-    """The kit's file for the decks, with the sizes that its replica devices take."""
-    path = os.path.join(BENCHES, f"opamp_kit_{KITS[kit]}.sp")
-    with open(path) as stream:
+def kit_lines(kit, sizes):
+    """The kit's file for the decks, with the sizes of its replica devices filled in from the sizes file."""
+    with open(os.path.join(BENCHES, f"opamp_kit_{KITS[kit]}.sp")) as stream:
         text = stream.read()
-    if "{" not in text.split(".control")[0] or sizes is None:
-        return text
-    from onepair.blocks.opamp import Opamp
-    amplifier = Opamp.from_file(sizes, kit)
-    values = replica_values(amplifier)
-    for name, value in values.items():
-        text = text.replace("{" + name + "}", value)
+    if sizes is not None:
+        from onepair.blocks.opamp import Opamp
+        for name, value in replica_values(Opamp.from_file(sizes, kit)).items():
+            text = text.replace("{" + name + "}", value)
+    left = sorted(set(re.findall(r"\{(m7c?_[wl])\}", text)))
+    if left:
+        raise BenchError(f"the kit's lines need the sizes file for {', '.join(left)}")
     return text
 
 
 def replica_values(amplifier):
-    """W of one finger, L and finger count of M7 and M7c, as the kit's replica lines take them."""
+    """W of one finger and L of M7 and M7c, as the kit's replica lines take them."""
     values = {}
     for part, prefix in (("sink", "m7"), ("cascode", "m7c")):
         try:
             parameters = amplifier.part(part).parameters
         except KeyError:
             continue
-        count = len(parameters["pattern"].replace("/", ""))
         values[f"{prefix}_w"] = amplifier.kit.size(round(parameters["w"] * 1000))
         values[f"{prefix}_l"] = amplifier.kit.size(round(parameters["l"] * 1000))
-        values[f"{prefix}_fingers"] = str(count)
     return values
 
 
@@ -140,7 +132,7 @@ def stage(bench, kit, sizes, header, netlist, folder):
         from onepair.blocks.opamp import read_sizes
         ibias_ua = read_sizes(sizes)["sizes"]["ibias_ua"]
     with open(os.path.join(folder, "bench_kit.spice"), "w") as stream:
-        stream.write(kit_lines(bench, kit, sizes))
+        stream.write(kit_lines(kit, sizes))
         stream.write(probe_lines(probes, ibias_ua))
     deck = os.path.join(folder, f"{bench}.sp")
     shutil.copyfile(os.path.join(BENCHES, f"{bench}.sp"), deck)

@@ -3,7 +3,7 @@
 import os
 import tempfile
 
-from .primitives import patterns
+from .primitives import CapArray, patterns
 from .primitives.mirror import output_names, source_names
 
 
@@ -140,7 +140,6 @@ def _part_lines(kit, part):
     if part.kind == "resistor":
         return [resistor_line(kit, parameters["w"], parameters["l"], f"X{prefix}R1", net("p"), net("n"), net("b"))]
     if part.kind == "caparray":
-        from .primitives import CapArray
         array = CapArray(kit, **parameters)
         nets = {pin: net(pin) for pin in array.ports}
         lines = []

@@ -86,6 +86,11 @@ def command_bench(kit, command, netlist, folder, timeout=900):
     return subprocess.run(command, capture_output=True, text=True, env=variables, timeout=timeout)
 
 
+def base_net(name):
+    """The schematic net of an extracted piece (tail__3 is a piece of tail)."""
+    return name.split("__")[0]
+
+
 class DeckError(Exception):
     pass
 

@@ -237,11 +237,7 @@ def test_bad_bias_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, m
 def hand_resistance(kit, part):
     """Ohms of one segment from the sheet and contact values of the kit's cards at the typical corner."""
     w, l = part.parameters["w"], part.parameters["l"]
-    if kit.short_name == "sky130":
-        # sw_sky130_fd_pr__res_high_po_rs 325 ohm/sq, one head of 345.8 ohm/sq over 1 um by W + 0.156 um
-        return 325 * l / w + 345.8 / (w + 0.156)
-    # rsh_rppd 260 ohm/sq over W + 0.006 um (xw), and rzspec 35 ohm um at each of two ends
-    return 260 * l / (w + 0.006) + 2 * 35 / w
+    return kit.resistor_ohms(round(w * 1000), round(l * 1000))
 
 
 def table_resistance(kit, reference):

@@ -452,3 +452,13 @@ def test_estimates_script_fails_on_a_bad_sizes_file(tmp_path):
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 2
     assert result.stderr.count("\n") == 1 and "no [sizes] table" in result.stderr
+
+
+def test_driver_fills_the_replica_sizes_or_fails():
+    text = opamp_bench.kit_lines("ihp-sg13g2", BASE["ihp-sg13g2"])
+    sink = base("ihp-sg13g2").part("sink").parameters
+    assert f"XR7 r7d r7g 0 0 sg13_lv_nmos w={sink['w']:g}u l={sink['l']:g}u" in text.splitlines()
+    assert "{" not in text
+    with pytest.raises(opamp_bench.BenchError, match="need the sizes file for m7_l, m7_w, m7c_l, m7c_w"):
+        opamp_bench.kit_lines("ihp-sg13g2", None)
+    assert opamp_bench.kit_lines("sky130", None).startswith("* SKY130")

@@ -25,7 +25,7 @@ class Part:
 
     @property
     def device(self):
-        return self.parameters.get("device", self.kind if self.kind in ("resistor", "caparray") else None)
+        return self.parameters.get("device", "resistor")
 
     def primitive(self, kit):
         """The primitive, named after the part so that its cells stay apart in the block's layout."""
