@@ -302,7 +302,7 @@ The S3 and S4 figures come from the two studies "Start-up of the bare reference 
    OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp
    OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
 
-The op-amp figures under R6, R7, R11, R14 and S4 come from the studies "Loop gain of the op-amp", "Offset of the op-amp under mismatch" and "Falling slew edge at slow and cold", each of which names its commit and command, and from the tests named in the table.
+The op-amp's sign-off figures under R22, R26, R27 and R28 come from ``signoff run signoff/opamp_sky130.toml`` and ``signoff run signoff/opamp_sg13g2.toml`` at commit b49a7f1, and the .ci/run at a35ad48 printed the same. The 45.4 mV of R26 at a density of 29.2 comes from ``signoff run signoff/opamp_sg13g2.toml`` at commit add21a2 with the configuration's layout set to "" in the working tree, before the density was changed. The op-amp figures under R6, R7, R11, R14 and S4 come from the studies "Loop gain of the op-amp", "Offset of the op-amp under mismatch" and "Falling slew edge at slow and cold", each of which names its commit and command, and from the tests named in the table.
 
 .. code-block:: sh
 
