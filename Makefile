@@ -20,12 +20,26 @@ SG13G2_CELLS := build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/capar
 # the op-amp's schematics, whose layout is not drawn yet
 SCHEMATICS := build/opamp.spice build/sg13g2/opamp.spice
 
-.PHONY: all sky130 sg13g2 schematics test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices \
+# The sizing's device tables are too large to commit (about 8 MB a kit), so make sweeps them.
+# JOBS ngspice runs share the cores, one thread each.
+JOBS ?= 2
+TABLES := onepair/sizing/tables/sky130.csv onepair/sizing/tables/sg13g2.csv
+TABLE_SOURCES := scripts/device-tables onepair/sizing/tables.py onepair/sizing/corners.py
+
+.PHONY: all sky130 sg13g2 schematics tables test pytest check check-sky130 check-sg13g2 lvs-sg13g2 signoff study-sg13g2-devices \
 	bias-resistor-table clean
 
-all: sky130 sg13g2 schematics
+all: sky130 sg13g2 schematics tables
 
 schematics: $(SCHEMATICS)
+
+tables: $(TABLES)
+
+onepair/sizing/tables/sky130.csv: $(BIN)/onepair $(TABLE_SOURCES) onepair/blocks/data/bias_corners_sky130.csv
+	$(BIN)/python scripts/device-tables --kit sky130 -j $(JOBS)
+
+onepair/sizing/tables/sg13g2.csv: $(BIN)/onepair $(TABLE_SOURCES) onepair/blocks/data/bias_corners_sg13g2.csv
+	$(BIN)/python scripts/device-tables --kit ihp-sg13g2 -j $(JOBS)
 
 sky130: $(CELLS)
 

@@ -21,8 +21,9 @@ def pdk_root():
     return root
 
 
-def header(kit, process="tt", temp=27, vdd=None, res="typ", cap=None):
-    """Model lines, temperature and the vdd parameter, as signoff writes them for one corner."""
+def header(kit, process="tt", temp=27, vdd=None, res="typ", cap=None, mismatch=False):
+    """Model lines, temperature and the vdd parameter, as signoff writes them for one corner, with the
+    kit's MOS mismatch switched on where `mismatch` is set."""
     root = pdk_root()
     cap = cap or res
     lines = []
@@ -30,7 +31,7 @@ def header(kit, process="tt", temp=27, vdd=None, res="typ", cap=None):
         combined = os.path.join(root, "sky130A/libs.tech/combined")
         res_name, rescap = SKY130_RESCAP[res]
         cap_name, _ = SKY130_RESCAP[cap]
-        lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+        lines += [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
                   ".param process_mc_factor=1", ".param mismatch_factor=1"]
         lines += [f".include {combined}/continuous/parameters_fet_{process}.spice",
                   f".include {combined}/continuous/parameters_res_{res_name}.spice",
@@ -44,7 +45,7 @@ def header(kit, process="tt", temp=27, vdd=None, res="typ", cap=None):
         vdd = 1.8 if vdd is None else vdd
     else:
         models = os.path.join(root, "ihp-sg13g2/libs.tech/ngspice/models")
-        lines += [f".lib {models}/cornerMOSlv.lib mos_{process}",
+        lines += [f".lib {models}/cornerMOSlv.lib mos_{process}{'_mismatch' if mismatch else ''}",
                   f".lib {models}/cornerRES.lib {SG13G2_RES[res]}",
                   f".lib {models}/cornerCAP.lib {SG13G2_CAP[cap]}"]
         vdd = 1.2 if vdd is None else vdd

@@ -1,0 +1,1 @@
+"""Sizing of the op-amp: device tables, hand equations and their comparison with ngspice."""
