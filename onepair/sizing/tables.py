@@ -23,7 +23,7 @@ GRIDS = {
         "finger_um": 8.0,
         "frequency_hz": 10e6,
         "vgs": _steps(0.05, 1.5, 0.05),
-        "vds": [0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0],
+        "vds": [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0],
         "devices": {
             "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5]},
             "nmos_lvt": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5]},
@@ -34,21 +34,36 @@ GRIDS = {
         "finger_um": 5.0,
         "frequency_hz": 10e6,
         "vgs": _steps(0.0, 1.1, 0.05),
-        "vds": [0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.35],
+        "vds": [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.8, 1.0, 1.35],
         "devices": {
             "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0], "vsb": [0.0, 0.15, 0.3, 0.45]},
             "pmos": {"l": [0.13, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0], "vsb": [0.0]},
+            # the reference's cascode diode, drawn narrow (opamp STYLE cascode_diode_w)
+            "nmos_narrow": {"model": "nmos", "finger_um": 0.3, "l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0],
+                            "vsb": [0.0]},
         },
     },
 }
 
 AXES = ("l_um", "vsb_v", "vgs_v", "vds_v")
-COLUMNS = ("id_ua_um", "gm_us_um", "gmb_us_um", "gds_us_um", "vdsat_v", "cgg_ff_um", "cgd_ff_um", "cdd_ff_um",
-           "y21_deg")
+
+
+def finger_um(kit_name, device):
+    """Finger width of a device's sweep: its own where the grid gives one, else the kit's."""
+    return GRIDS[kit_name]["devices"][device].get("finger_um", GRIDS[kit_name]["finger_um"])
+
+
+def model_kind(kit_name, device):
+    """The kit's device kind that a sweep entry draws."""
+    return GRIDS[kit_name]["devices"][device].get("model", device)
+COLUMNS = ("id_ua_um", "gm_us_um", "gmb_us_um", "gds_us_um", "vdsat_v", "cgg_ff_um", "cgd_ff_um", "cgb_ff_um",
+           "cdd_ff_um", "y21_deg")
 HEADER = ("device", "corner") + AXES + COLUMNS
 
-# columns interpolated as a ratio to the current, which varies far less over the grid than the column itself
+# Columns interpolated as a ratio to the current, which varies far less over the grid than the
+# column itself. gds falls steeply out of triode, so its ratio is interpolated in log.
 PER_CURRENT = ("gm_us_um", "gmb_us_um", "gds_us_um")
+LOG_RATIO = ("gds_us_um",)
 
 
 class TableError(Exception):
@@ -125,13 +140,14 @@ class Table:
                     raise TableError(f"{self.path}: {device} at {corner} has {count} points, not {expected}")
         self._slices = {}
 
-    def device(self, device, corner, l_um):
-        """A Device at one L, interpolated in log L between the two nearest lengths of the grid."""
-        key = (device, corner, round(l_um, 4))
+    def device(self, device, corner, l_um, temperature_c=27.0):
+        """A Device at one L, interpolated in log L between the two nearest lengths of the grid.
+        The corner's temperature sets the shape of the current below the table's least VDS."""
+        key = (device, corner, round(l_um, 4), temperature_c)
         if key not in self._slices:
             if (device, corner) not in {(name, corner_name) for name in self.grid["devices"] for corner_name in self.corners}:
                 raise TableError(f"the {self.kit_name} table has no {device} at corner {corner!r}")
-            self._slices[key] = Device(self, device, corner, l_um)
+            self._slices[key] = Device(self, device, corner, l_um, temperature_c)
         return self._slices[key]
 
 
@@ -148,8 +164,9 @@ def _bracket(axis, value):
 class Device:
     """One device kind at one corner and L. `at(vgs, vds, vsb)` gives every column per um of W."""
 
-    def __init__(self, table, device, corner, l_um):
+    def __init__(self, table, device, corner, l_um, temperature_c=27.0):
         grid = table.grid
+        self.thermal_v = 8.617333e-5 * (temperature_c + 273.15)
         sweep = grid["devices"][device]
         lengths = sweep["l"]
         if not lengths[0] - 1e-9 <= l_um <= lengths[-1] + 1e-9:
@@ -191,28 +208,63 @@ class Device:
         return _restored(total)
 
     def current(self, vgs, vds, vsb=0.0):
-        """Drain current per um of W in uA."""
+        """Drain current per um of W in uA. Below the table's least VDS it falls to zero as
+        1 - exp(-VDS/UT), the shape of weak inversion, where a starved tail or pair sits."""
+        if vds < self.vds[0]:
+            shape = (1 - math.exp(-max(vds, 0.0) / self.thermal_v)) / (1 - math.exp(-self.vds[0] / self.thermal_v))
+            return self.at(vgs, self.vds[0], vsb)["id_ua_um"] * shape
         return self.at(vgs, vds, vsb)["id_ua_um"]
 
-    def vgs_for(self, current_ua_um, vds=None, vsb=0.0, diode=False):
-        """VGS at which one um of W carries `current_ua_um`, at a fixed VDS or as a diode (VDS = VGS)."""
+    def vgs_for(self, current_ua_um, vds=None, vsb=0.0, diode=False, clamp=False):
+        """VGS at which one um of W carries `current_ua_um`, at a fixed VDS or as a diode (VDS = VGS).
+
+        With `clamp` a current outside the table gives the VGS at the table's end, for the
+        bracketing steps of a solver.
+        """
         low, high = self.vgs[0], self.vgs[-1]
 
         def excess(vgs):
-            return math.log(self.current(vgs, vgs if diode else vds, vsb)) - math.log(current_ua_um)
+            current = self.current(vgs, vgs if diode else vds, vsb)
+            return math.log(current / current_ua_um) if current > 0 else -math.inf
 
+        if current_ua_um <= 0 and clamp:
+            return low
         if current_ua_um <= 0:
             raise TableError(f"{self.device}: a current of {current_ua_um:g} uA/um has no VGS")
+        if clamp and excess(low) > 0:
+            return low
+        if clamp and excess(high) < 0:
+            return high
         if excess(low) > 0 or excess(high) < 0:
             raise TableError(f"{self.device} at {self.corner}, L {self.l_um:g} um: {current_ua_um:.4g} uA/um is "
                              f"outside the table's VGS of {low:g} to {high:g} V")
-        for _ in range(60):
+        return root(excess, low, high)
+
+
+def root(function, low, high, tolerance=1e-7, steps=100):
+    """Root of a function that rises through zero between low and high, by the Illinois method."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        raise TableError(f"no root between {low:.4g} and {high:.4g}")
+    side = 0
+    for _ in range(steps):
+        middle = (low * f_high - high * f_low) / (f_high - f_low) if f_high != f_low else 0.5 * (low + high)
+        if not low < middle < high:
             middle = 0.5 * (low + high)
-            if excess(middle) > 0:
-                high = middle
-            else:
-                low = middle
-        return 0.5 * (low + high)
+        f_middle = function(middle)
+        if f_middle > 0:
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        else:
+            low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
+        if high - low < tolerance or f_middle == 0:
+            return middle
+    return 0.5 * (low + high)
 
 
 def _transformed(values):
@@ -221,7 +273,10 @@ def _transformed(values):
         raise TableError(f"a table point carries {current:g} uA/um, where the log of the current is taken")
     out = [math.log(current)]
     for name, value in zip(COLUMNS[1:], values[1:]):
-        out.append(value / current if name in PER_CURRENT else value)
+        if name in LOG_RATIO:
+            out.append(math.log(max(value / current, 1e-12)))
+        else:
+            out.append(value / current if name in PER_CURRENT else value)
     return out
 
 
@@ -229,5 +284,7 @@ def _restored(values):
     current = math.exp(values[0])
     result = {"id_ua_um": current}
     for name, value in zip(COLUMNS[1:], values[1:]):
+        if name in LOG_RATIO:
+            value = math.exp(value)
         result[name] = value * current if name in PER_CURRENT else value
     return result
