@@ -17,7 +17,7 @@ def _steps(low, high, step):
     return [round(low + index * step, 4) for index in range(round((high - low) / step) + 1)]
 
 
-# sweep of each kit: finger width, y21 frequency, VGS and VDS, and L and VSB of each device
+# sweep of each kit: finger width, frequency of the capacitances and y21 phase, VGS and VDS, L and VSB of each device
 GRIDS = {
     "sky130": {
         "finger_um": 8.0,
@@ -105,13 +105,19 @@ class Table:
         self.data = {}
         self.corners = []
         grid = self.grid
-        for row in read_rows(self.path, HEADER):
+        on_grid = {device: [set(sweep["l"]), set(sweep["vsb"]), set(grid["vgs"]), set(grid["vds"])]
+                   for device, sweep in grid["devices"].items()}
+        for line, row in enumerate(read_rows(self.path, HEADER), start=3):
             device, corner = row[0], row[1]
             if device not in grid["devices"]:
                 raise TableError(f"{self.path}: unknown device {device!r}")
             if corner not in self.corners:
                 self.corners.append(corner)
             axes = [number(text, self.path, name) for text, name in zip(row[2:6], AXES)]
+            # A point off the grid would pass the count below while its neighbour is missing.
+            for value, name, allowed in zip(axes, AXES, on_grid[device]):
+                if value not in allowed:
+                    raise TableError(f"{self.path}: {name} {value:g} of line {line} is not on the grid of {device}")
             values = [number(text, self.path, name) for text, name in zip(row[6:], COLUMNS)]
             key = (device, corner, axes[0], axes[1], axes[2], axes[3])
             if key in self.data:
