@@ -418,8 +418,8 @@ class Point:
         """Slower of the two edges in V/us, averaged over the bench's window from 35 % to 65 % of VDD.
 
         The step runs from VDD/4 to 3 VDD/4. On the rising edge M2 carries the tail into Cc with its
-        gate at 3 VDD/4, and on the falling edge M1 does with its gate on the output, while M7 sinks
-        the rest of the load's current. At each output level the tail node is solved from the
+        gate at 3 VDD/4, and on the falling edge M1 does with its gate on the output, unless M7's
+        current over Cc and the load is the smaller rate, where M6 turns off. At each output level the tail node is solved from the
         tables, so a tail or pair pushed toward triode by the input's level slows the edge.
         """
         c1, c2, cm, cc = self.capacitances()
@@ -448,7 +448,7 @@ class Point:
             vt = _bisect(lambda vt: -excess(vt), 1e-4, vout - 0.02, "the tail on the falling edge")
             tail = self.m5.current(self.vgs8, vt)
             return min(1e-6 * tail / cc_f * math.tanh((vout - low) * steering[vout]),
-                       1e-6 * max(self.sink_current(vout) - tail, 1e-3) / c2)
+                       1e-6 * self.sink_current(vout) / (cc_f + c2))
 
         def average(rate):
             return 1e-6 * 0.3 * vdd / sum(0.3 * vdd / len(levels) / rate(level) for level in levels)

@@ -157,6 +157,24 @@ class Table:
         return self._slices[key]
 
 
+def _linear_weights(axis, value):
+    """Grid points and their weights for linear interpolation, clamped to the axis."""
+    if len(axis) == 1:
+        return [(axis[0], 1.0)]
+    index, fraction = _bracket(axis, value)
+    return [(axis[index], 1 - fraction), (axis[index + 1], fraction)]
+
+
+def _cubic_weights(axis, value):
+    """Catmull-Rom weights on an evenly spaced axis, linear in the first and last interval."""
+    index, fraction = _bracket(axis, value)
+    if index == 0 or index + 2 >= len(axis):
+        return _linear_weights(axis, value)
+    t = fraction
+    return [(axis[index - 1], (-t ** 3 + 2 * t ** 2 - t) / 2), (axis[index], (3 * t ** 3 - 5 * t ** 2 + 2) / 2),
+            (axis[index + 1], (-3 * t ** 3 + 4 * t ** 2 + t) / 2), (axis[index + 2], (t ** 3 - t ** 2) / 2)]
+
+
 def _bracket(axis, value):
     """Index of the lower grid point and the fraction toward the next, clamped to the axis."""
     if value <= axis[0]:
@@ -190,27 +208,17 @@ class Device:
                     self.points[(vsb, vgs, vds)] = [x + fraction * (y - x) for x, y in zip(a, b)]
 
     def at(self, vgs, vds, vsb=0.0):
-        """Every column per um of W at one bias, by trilinear interpolation (log of the current)."""
-        axes = (self.vsb, self.vgs, self.vds)
-        brackets = [_bracket(axis, value) if len(axis) > 1 else (0, 0.0) for axis, value in zip(axes, (vsb, vgs, vds))]
+        """Every column per um of W at one bias: cubic (Catmull-Rom) in VGS away from the ends of
+        its axis and linear in VSB and VDS, on the log of the current and the ratios to it."""
+        weights = [_linear_weights(self.vsb, vsb), _cubic_weights(self.vgs, vgs), _linear_weights(self.vds, vds)]
         total = None
-        for corner in range(8):
-            weight = 1.0
-            key = []
-            for axis_index, (axis, (index, fraction)) in enumerate(zip(axes, brackets)):
-                step = (corner >> axis_index) & 1
-                if len(axis) == 1:
-                    if step:
-                        weight = 0.0
-                    key.append(axis[0])
-                    continue
-                weight *= fraction if step else 1 - fraction
-                key.append(axis[index + step])
-            if weight == 0.0:
-                continue
-            values = self.points[tuple(key)]
-            total = [weight * value for value in values] if total is None else \
-                [sum_value + weight * value for sum_value, value in zip(total, values)]
+        for vsb_point, vsb_weight in weights[0]:
+            for vgs_point, vgs_weight in weights[1]:
+                for vds_point, vds_weight in weights[2]:
+                    weight = vsb_weight * vgs_weight * vds_weight
+                    values = self.points[(vsb_point, vgs_point, vds_point)]
+                    total = [weight * value for value in values] if total is None else \
+                        [sum_value + weight * value for sum_value, value in zip(total, values)]
         return _restored(total)
 
     def current(self, vgs, vds, vsb=0.0):
