@@ -60,6 +60,13 @@ if abs(phase_10hz_deg) gt 5
   quit 1
 end
 
+* gain-bandwidth product: |T| at 100 kHz, on the loop gain's -20 dB/decade slope, times 0.1 MHz,
+* between the points k100k and k100k + 1 in log frequency
+let k100k = floor(points * mean(lf le 5 + 1e-9) - 0.5)
+let x100k = (5 - lf[k100k]) / (lf[k100k+1] - lf[k100k])
+let gain_100k_db = gain_db[k100k] + x100k * (gain_db[k100k+1] - gain_db[k100k])
+let gbw_mhz = 0.1 * 10^(gain_100k_db / 20)
+
 * every 0 dB crossing of the sweep, so a second one cannot hide behind the first
 let steps = abs((gain_db[1,points-1] gt 0) - (gain_db[0,points-2] gt 0))
 let crossings = floor((points - 1) * mean(steps) + 0.5)
@@ -77,6 +84,7 @@ let pm_deg = 180 + phase_deg[k] + x * (phase_deg[k+1] - phase_deg[k])
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
+echo "gbw_mhz = $&gbw_mhz"
 .endc
 
 .end

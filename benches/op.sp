@@ -1,4 +1,4 @@
-Op-amp operating point: supply current of the follower at VDD/2, and the saturation margins of the kit's sink
+Op-amp operating point: supply current of the follower at VDD/2, the currents of M5 and M7, the first stage's drains, and the saturation margins of the kit's sink
 
 .include bench_header.spice
 .include bench_cells.spice
@@ -29,7 +29,18 @@ if tail_ua lt $tail_least_ua
   quit 1
 end
 
+* the tail (M5) and second-stage (M7) currents through the probes in series with their drains,
+* and the drains of M1 (mirror) and M2 (stage1)
+let i5_ua = 1e6 * ($tail_current)
+let i7_ua = 1e6 * ($sink_current)
+let vmirror_v = v(xdut.mirror)
+let vstage1_v = v(xdut.stage1)
+
 echo "idd_ua = $&idd_ua"
+echo "i5_ua = $&i5_ua"
+echo "i7_ua = $&i7_ua"
+echo "vmirror_v = $&vmirror_v"
+echo "vstage1_v = $&vstage1_v"
 if $?m7_margin
   let m7_sat_margin_mv = 1000 * ($m7_margin)
   let m7c_sat_margin_mv = 1000 * ($m7c_margin)

@@ -7,9 +7,10 @@ The deck benches/BENCH.sp is plain ngspice and includes bench_header.spice, benc
 and bench_kit.spice from its run folder. This script stages those files there, from
 $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the kit's file benches/opamp_kit_KIT.sp, runs ngspice and
 passes on the figures. A 0 V source goes in series with each finger of M5, so that every deck can
-check the tail current at its operating point. A run fails when the netlist has no subcircuit opamp with the pins
-inp inn out vdd vss, when ngspice fails, and when a figure of the bench is missing or is not a
-finite number.
+check the tail current at its operating point, and one in series with each finger of M7, whose
+current the op bench prints. A run fails when the netlist has no subcircuit opamp with the pins
+inp inn out vdd vss, when the op bench finds no finger of M7, when ngspice fails, and when a
+figure of the bench is missing or is not a finite number.
 """
 
 import argparse
@@ -27,11 +28,12 @@ from onepair import spice  # noqa: E402
 KITS = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
 PORTS = ["inp", "inn", "out", "vdd", "vss"]
 LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+PROBED = re.compile(r"^\w+_probe\d+$")
 
 # the figures that each bench must print, by kit where they differ
 FIGURES = {
-    "loop": ["dc_gain_db", "ugf_mhz", "pm_deg"],
-    "op": ["idd_ua"],
+    "loop": ["dc_gain_db", "ugf_mhz", "pm_deg", "gbw_mhz"],
+    "op": ["idd_ua", "i5_ua", "i7_ua", "vmirror_v", "vstage1_v"],
     "offset": ["vos_mv"],
     "psrr": ["psrr_10k_db"],
     "slew": ["sr_v_us"],
@@ -57,9 +59,11 @@ def check_netlist(text, subcircuit="opamp"):
     raise BenchError(f"the netlist has no subcircuit {subcircuit}")
 
 
-def probe_tail(text, subcircuit="opamp"):
-    """The netlist with a 0 V source in series with the drain of every finger of M5, the device
-    inside the subcircuit with its drain on tail and its gate on nbias, and the probes' names."""
+def probe_devices(text, prefix, chosen, subcircuit="opamp"):
+    """The netlist with a 0 V source in series with the drain of every device inside the subcircuit
+    for which `chosen(drain, gate, source)` holds (schematic nets, pieces of an extracted net
+    included), and the probes' names, vPREFIX_probe1 and on. A device whose drain is already on a
+    probe is left alone."""
     lines = text.splitlines()
     inside = False
     probes = []
@@ -72,23 +76,42 @@ def probe_tail(text, subcircuit="opamp"):
             inside = True
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x") and len(words) >= 6 and spice.base_net(words[1]) == "tail" \
-                and spice.base_net(words[2]) == "nbias":
-            name = f"vtail_probe{len(probes) + 1}"
+        elif inside and keyword.startswith("x") and len(words) >= 6 and not PROBED.match(words[1]) \
+                and chosen(*(spice.base_net(word) for word in words[1:4])):
+            name = f"v{prefix}_probe{len(probes) + 1}"
             drain = words[1]
-            words[1] = f"tail_probe{len(probes) + 1}"
+            words[1] = f"{prefix}_probe{len(probes) + 1}"
             lines[index] = " ".join(words) + f"\n{name} {drain} {words[1]} 0"
             probes.append(name)
     return "\n".join(lines) + "\n", probes
 
 
-def probe_lines(probes, ibias_ua):
-    """Variables of the decks' tail check: the tail current's expression and its least value."""
-    current = " + ".join(f"i(v.xdut.{name})" for name in probes) or "0"
+def probe_tail(text, subcircuit="opamp"):
+    """The netlist with a 0 V source in series with the drain of every finger of M5, the device
+    inside the subcircuit with its drain on tail and its gate on nbias, and the probes' names."""
+    return probe_devices(text, "tail", lambda drain, gate, source: drain == "tail" and gate == "nbias", subcircuit)
+
+
+def probe_sink(text, subcircuit="opamp"):
+    """The netlist with a 0 V source in series with the drain of every finger of M7, the device
+    inside the subcircuit with its gate on nbias and its source on vss whose drain is on neither
+    tail (M5) nor nbias (the diode M8), and the probes' names."""
+    return probe_devices(text, "sink", lambda drain, gate, source: gate == "nbias" and source == "vss"
+                         and drain not in ("tail", "nbias"), subcircuit)
+
+
+def current(probes):
+    """The expression of the current through the probes, into the devices' drains."""
+    return " + ".join(f"i(v.xdut.{name})" for name in probes) or "0"
+
+
+def probe_lines(probes, ibias_ua, sink_probes=()):
+    """Variables of the decks: the tail current's expression and its least value, and the second stage's current."""
     # the reference runs at 0.63 to 1.67 times its typical current over the corners (R22)
     least = 0.3 * 4 * ibias_ua
-    return (f"* the tail current, {len(probes)} finger(s) of M5 found\n.control\nset tail_current = \"{current}\"\n"
-            f"set tail_least_ua = {least:g}\n.endc\n")
+    return (f"* the tail current, {len(probes)} finger(s) of M5 found, and the second stage's, "
+            f"{len(sink_probes)} finger(s) of M7 found\n.control\nset tail_current = \"{current(probes)}\"\n"
+            f"set tail_least_ua = {least:g}\nset sink_current = \"{current(sink_probes)}\"\n.endc\n")
 
 
 def kit_lines(kit, sizes):
@@ -123,7 +146,11 @@ def stage(bench, kit, sizes, header, netlist, folder):
     with open(netlist) as stream:
         text = stream.read()
     check_netlist(text)
+    text, sink_probes = probe_sink(text)
     text, probes = probe_tail(text)
+    if bench == "op" and not sink_probes:
+        raise BenchError("subcircuit opamp has no finger of M7 (gate on nbias, source on vss, drain on neither "
+                         "tail nor nbias), whose current the op bench prints")
     with open(os.path.join(folder, "bench_cells.spice"), "w") as stream:
         stream.write(text)
     shutil.copyfile(header, os.path.join(folder, "bench_header.spice"))
@@ -133,7 +160,7 @@ def stage(bench, kit, sizes, header, netlist, folder):
         ibias_ua = read_sizes(sizes)["sizes"]["ibias_ua"]
     with open(os.path.join(folder, "bench_kit.spice"), "w") as stream:
         stream.write(kit_lines(kit, sizes))
-        stream.write(probe_lines(probes, ibias_ua))
+        stream.write(probe_lines(probes, ibias_ua, sink_probes))
     deck = os.path.join(folder, f"{bench}.sp")
     shutil.copyfile(os.path.join(BENCHES, f"{bench}.sp"), deck)
     return deck

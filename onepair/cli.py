@@ -209,6 +209,14 @@ def parser():
     opamp.add_argument("--kit", required=True)
     opamp.add_argument("--sizes", required=True, help="TOML file of the decision variables and operating-point estimates")
     opamp.add_argument("-o", "--output", help="schematic to write (default: build/opamp_KIT.spice)")
+    size = commands.add_parser("size", help="sizing of the op-amp: --compare SIZES puts its hand equations beside ngspice")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--compare", metavar="SIZES",
+                      help="sizes file to simulate through signoff's benches at every corner and to compare with the equations")
+    size.add_argument("--figures", metavar="FOLDER",
+                      help="read the runs of an earlier --compare in FOLDER (build/size/STEM) instead of running signoff")
+    size.add_argument("-j", dest="jobs", type=int, default=2, help="cores for signoff (default 2)")
+    size.add_argument("-o", "--output", help="Markdown file to write (default: print the tables)")
     bias = commands.add_parser("bias", help="beta-multiplier bias reference with its start-up")
     bias.add_argument("--kit", required=True)
     bias.add_argument("--i", type=float, required=True, help="reference current in uA at the typical corner, 2 to 20")
@@ -249,7 +257,7 @@ def _join_values(argv):
     return joined
 
 
-VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers", "--unit", "--groups", "--i", "--cascode-w", "--cascode-l")
+VALUE_OPTIONS = ("--ratio", "--w", "--l", "--dummies", "--fingers", "--unit", "--groups", "--i", "--cascode-w", "--cascode-l", "-j")
 
 
 def main(argv=None):
@@ -261,6 +269,9 @@ def main(argv=None):
         arguments = parser().parse_args(_join_values(argv))
         if arguments.command == "opamp":
             return _opamp(arguments)
+        if arguments.command == "size":
+            from .sizing import compare
+            return compare.command(arguments)
         output = arguments.output = _output(arguments)
         cell, schematic, title = COMMANDS[arguments.command](arguments)
         spice = os.path.splitext(output)[0] + ".spice"

@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DRIVER = os.path.join(ROOT, "benches", "opamp_bench.py")
 CASES = os.path.join(ROOT, "tests", "cases", "opamp_loop")
 SIZES = {"sky130": "cells/opamp_base_sky130.toml", "ihp-sg13g2": "cells/opamp_base_sg13g2.toml"}
-FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg")
+FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "gbw_mhz")
 
 specification = importlib.util.spec_from_file_location("opamp_bench", DRIVER)
 opamp_bench = importlib.util.module_from_spec(specification)
@@ -105,6 +105,19 @@ def test_ideal_loop_reads_its_transfer_function(tmp_path):
     assert figures["ugf_mhz"] == pytest.approx(ugf / 1e6, rel=2e-3)
     assert figures["pm_deg"] == pytest.approx(180 + phase, abs=0.2)
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(abs(ideal_loop(10, **IDEAL))), abs=0.01)
+    # |T| at 100 kHz times 0.1 MHz, 10.0 MHz here, while the output's RC pulls the UGF down to 6.8 MHz
+    assert figures["gbw_mhz"] == pytest.approx(abs(ideal_loop(1e5, **IDEAL)) * 0.1, rel=1e-3)
+
+
+def test_gbw_reads_100khz_between_sweep_points(tmp_path):
+    """With its pole at 30 kHz the ideal loop bends at 100 kHz, so a point read at 10^4.99 or 10^5.01 Hz,
+    or a gain read at 10 kHz or 1 MHz, would miss the hand value by far more than the 0.1 % allowed."""
+    case = dict(IDEAL, pole_hz=30e3, a0=300)
+    status, figures, stdout, stderr = loop_bench("sky130", ideal_case(pole_hz=30e3, a0=300), tmp_path / "bend")
+    assert status == 0, stdout + stderr
+    hand = abs(ideal_loop(1e5, **case)) * 0.1
+    assert figures["gbw_mhz"] == pytest.approx(hand, rel=1e-3)
+    assert abs(ideal_loop(10 ** 5.01, **case)) * 0.1 < hand * 0.99
 
 
 # phase at 10 Hz, 5 deg at most: a pole at 143 Hz gives -4.0 deg there and one at 95 Hz -6.0 deg

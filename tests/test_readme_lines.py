@@ -31,8 +31,10 @@ def command_lines():
 
 
 LINES = command_lines()
-CELL_LINES = [line for line in LINES if shlex.split(line)[1] != "check"]
+CELL_LINES = [line for line in LINES if shlex.split(line)[1] not in ("check", "size")]
 CHECK_LINES = [line for line in LINES if shlex.split(line)[1] == "check"]
+# `onepair size --compare` runs signoff for minutes, so its lines are only read here
+SIZE_LINES = [line for line in LINES if shlex.split(line)[1] == "size"]
 
 
 def run(line, cwd):
@@ -89,3 +91,11 @@ def test_check_line_runs_on_the_cells_of_the_readme(tmp_path, line):
         assert run(makers[0], tmp_path).returncode == 0
     result = run(line, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("line", SIZE_LINES)
+def test_size_line_names_a_sizes_file_of_its_kit(line):
+    from onepair.blocks.opamp import Opamp
+    arguments = shlex.split(line)[2:]
+    assert arguments[arguments.index("-o") + 1].endswith(".md")
+    Opamp.from_file(str(README.parent / arguments[arguments.index("--compare") + 1]), arguments[arguments.index("--kit") + 1])

@@ -268,8 +268,8 @@ the four locked corners with seven benches, each a deck in `benches/` that
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| loop | the follower, its feedback wire broken by Middlebrook's double injection | `dc_gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` from the continuous phase |
-| op | the follower at VDD/2 | `idd_ua`, and on SG13G2 `m7_sat_margin_mv` and `m7c_sat_margin_mv` |
+| loop | the follower, its feedback wire broken by Middlebrook's double injection | `dc_gain_db` at 10 Hz, `ugf_mhz`, `pm_deg` from the continuous phase, `gbw_mhz` (the loop gain's magnitude at 100 kHz times 0.1 MHz) |
+| op | the follower at VDD/2 | `idd_ua`, the tail current `i5_ua` and the second stage's `i7_ua`, `vmirror_v` and `vstage1_v` (the drains of M1 and M2), and on SG13G2 `m7_sat_margin_mv` and `m7c_sat_margin_mv` |
 | offset | the follower at VDD/2 | `vos_mv`, the output less the input |
 | psrr | the follower, an AC signal on VDD | `psrr_10k_db`, the supply signal over the output's at 10 kHz |
 | slew | the follower, input steps from VDD/4 to 3 VDD/4 and back | `sr_v_us`, the slower edge from 20 % to 80 % |
@@ -278,14 +278,44 @@ the four locked corners with seven benches, each a deck in `benches/` that
 
 Every deck quits with status 1, and prints no figure, when its operating point is wrong: an output
 more than 50 mV from where it belongs, or a tail current under 0.3 of its typical value, which the
-script reads through a 0 V source that it puts in series with every finger of M5. The script also
-fails on a netlist without the `opamp` subcircuit and on a figure that is missing or is not a
-finite number. The loop bench quits as well when the phase at 10 Hz is more than 5 deg from zero
+script reads through a 0 V source that it puts in series with every finger of M5. A second set of
+0 V sources goes in series with every finger of M7 (gate on nbias, source on vss, drain on neither
+tail nor nbias), whose sum is the op bench's `i7_ua`. The script also fails on a netlist without
+the `opamp` subcircuit, on an op bench whose netlist has no finger of M7 (so a behavioural stand-in
+cannot pass for the op-amp there), and on a figure that is missing or is not a finite number. The loop bench quits as well when the phase at 10 Hz is more than 5 deg from zero
 or the loop gain crosses 0 dB other than exactly once, since a wrapped phase would pass an unstable
 loop. On SG13G2 the op bench reads the saturation voltages of M7 and M7c from one finger of each,
 held by controlled sources at the terminal voltages of the real devices, so that the figure needs
 no device names and will also serve the extracted netlist. `opamp_sg13g2` holds both margins to at
 least 50 mV as rows of its own.
+
+### Equations against ngspice
+
+```
+onepair size --kit ihp-sg13g2 --compare cells/opamp_base_sg13g2.toml -o build/size/opamp_base_sg13g2.md
+```
+
+From the project's root, `onepair size --compare SIZES` writes the schematic of the sizes file to
+`build/size/STEM/opamp.spice` and runs every op-amp bench on it through `signoff sim` at
+schematic level: once at the four locked corners, with the offset row's 40 mismatch samples at tt,
+and once at the slow-cold crossing (the slow corner at -40 C, `--samples 0`), each into its own
+folder under `build/size/STEM` with its log beside it. It then calls the sizing's hand equations
+(`onepair.sizing.equations`) at tt, slow, fast, fast_hot and slow_cold and prints for each corner
+a Markdown table of every figure from both, their difference and its tolerance: 10 % of ngspice's
+figure for `ugf_mhz`, `gbw_mhz` and `sr_v_us`, 3 dB for `dc_gain_db`, 5 deg for `pm_deg`, and 5 %
+for `idd_ua`, `i5_ua`, `i7_ua`, `vmirror_v` and `vstage1_v`; the other figures are shown with no
+tolerance. The offset figures are the row's mean - 3 sigma and mean + 3 sigma at tt. The header
+names the kit, the sizes file, the commit and both signoff commands, which `runs.json` in the
+folder records. `-o FILE.md` writes the tables to a file, `-j` gives signoff its cores (2 unless
+given), and `--figures build/size/STEM` reads an earlier run's folders again without running
+signoff. A SKY130 point takes several minutes, an SG13G2 point about two.
+
+The command exits 0 when every figure with a tolerance is within it, and 1 when one misses (the
+tables are still written) or when a run lacks a bench, a corner or a figure, or holds one that is
+not a finite number: a failed ngspice run is a failure, never a blank. It exits 2 on bad input:
+an unknown kit, a sizes file that is missing, garbled or for the other kit, a device table that is
+missing or garbled, or a `--figures` folder of another sizes file. Each failure is one line on
+stderr. `onepair size --kit K -o fronts/K.csv`, the sizing search, is not written yet.
 
 ## Checks
 
