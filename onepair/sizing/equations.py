@@ -43,11 +43,13 @@ class Equations:
     """The tables of one kit, read once, and the op-amp's figures at any corner."""
 
     def __init__(self, kit_name, folder=None):
-        from ..kits import Kit
-        self.kit = Kit(kit_name)
+        from ..kits import KNOWN_KITS, Kit
+        # the kit's own name (ihp-sg13g2) or its short one (sg13g2)
+        names = {Kit(name).short_name: name for name in KNOWN_KITS}
+        self.kit = Kit(names.get(kit_name, kit_name))
         short = self.kit.short_name
         self.table = Table(short, None if folder is None else f"{folder}/{short}.csv")
-        self.corners = {corner["name"]: corner for corner in corner_table.read(kit_name)}
+        self.corners = {corner["name"]: corner for corner in corner_table.read(self.kit.name)}
         missing = [name for name in self.corners if name not in self.table.corners]
         if missing:
             raise TableError(f"the {short} device table has no corner {', '.join(missing)}")
@@ -278,6 +280,13 @@ class Point:
         cc = self.cc_ff + m6["cgd"]
         return c1 * 1e-15, c2 * 1e-15, cm * 1e-15, cc * 1e-15
 
+    def pair_transconductance(self):
+        """The first stage's transconductance in uS: M2's gm, and M1's through the mirror, which
+        loses the share of M1's current that the mirror node's own conductances take."""
+        m1, m2, m3, m4 = self.m1, self.m2, self.m3, self.m4
+        mirror = m4["gm"] / (m3["gm"] + m3["gds"] + m1["gds"])
+        return 0.5 * (m1["gm"] * mirror + m2["gm"])
+
     def input_capacitance(self):
         """M1's gate as the follower's output sees it, in fF. The tail follows the gate by the share k
         of M1's gm in the tail's conductance, so only 1 - k of the gate-source capacitance is charged."""
@@ -289,13 +298,17 @@ class Point:
     def roots(self):
         """Poles and zeros of the loop gain in rad/s, and its DC value."""
         m1, m2, m3, m4, m6 = self.m1, self.m2, self.m3, self.m4, self.m6
-        gain1 = m2["gm"] / (m2["gds"] + m4["gds"])
+        gain1 = self.pair_transconductance() / (m2["gds"] + m4["gds"])
         gain2 = m6["gm"] / (m6["gds"] + self.output_conductance())
         a0 = gain1 * gain2
         c1, c2, cm, cc = self.capacitances()
-        gm1, gm3, gm6 = 1e-6 * m1["gm"], 1e-6 * m3["gm"], 1e-6 * m6["gm"]
+        gm3, gm6 = 1e-6 * m3["gm"], 1e-6 * m6["gm"]
+        r1 = 1e6 / (m2["gds"] + m4["gds"])
+        r2 = 1e6 / (m6["gds"] + self.output_conductance())
         roots = {
-            "p1": gm1 / cc / a0,
+            # the Miller pole, with the share of Cc's current that each stage's own output
+            # resistance carries
+            "p1": 1 / (r1 * (c1 + cc * (1 + gm6 * r2)) + r2 * (c2 + cc)),
             "p2": gm6 * cc / (c1 * c2 + cc * (c1 + c2)),
             "p_rz": 1 / (self.rz * c1),
             "p_mirror": gm3 / cm,
@@ -544,7 +557,7 @@ class Point:
             "dc_gain_db": 20 * math.log10(abs(self.loop(10.0))),
             "ugf_mhz": ugf / 1e6,
             "pm_deg": 180 + math.degrees(self.phase(ugf)),
-            "gbw_mhz": 1e-6 * self.m1["gm"] / (2 * math.pi * self.cc_ff * 1e-9),
+            "gbw_mhz": 1e-6 * a0 * roots["p1"] / (2 * math.pi),
             "idd_ua": self.iref * (1 + CORE_LEGS + SENSE_LEG + (CASCODE_LEG if self.cascode else 0.0))
             + self.i5 + self.i7,
             "i5_ua": self.i5,
