@@ -1,7 +1,7 @@
 """onepair size --compare: the tolerances, the reading of signoff's run folders, and bad input.
 
 The runs are those of tests/cases/size_compare/opamp_sg13g2 (a real run, see its README), and the
-equations are stand-ins with a predict method, since the lead's module is merged later.
+equations are stand-ins with a predict method, so that each case sets its own figures.
 """
 
 import argparse
@@ -104,7 +104,7 @@ def test_differences_carry_their_sign_and_unit():
     assert compare.judge("i7_ua", 1.0, 0.0) == ("ngspice reads 0", "5 %", False)
 
 
-def test_every_figure_of_the_issue_has_its_tolerance():
+def test_every_toleranced_figure_has_its_tolerance():
     assert {name: rule for name, rule in compare.TOLERANCES.items()} == {
         "ugf_mhz": ("relative", 0.10), "gbw_mhz": ("relative", 0.10), "sr_v_us": ("relative", 0.10),
         "dc_gain_db": ("absolute", 3.0), "pm_deg": ("absolute", 5.0), "idd_ua": ("relative", 0.05),

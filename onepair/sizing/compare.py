@@ -7,7 +7,7 @@ and runs two `signoff sim` of every op-amp bench on it: one at the configuration
 slow, fast, fast_hot, with the offset row's 40 mismatch samples at tt) and one at the slow-cold
 crossing (the slow corner at -40 C, no samples). It reads every figure from each run's
 command.log and spec/values.csv, and prints for each corner a Markdown table of the equations'
-figure, ngspice's, their difference and the issue's tolerance. `--figures build/size/STEM` reads
+figure, ngspice's, their difference and the sizing's tolerance. `--figures build/size/STEM` reads
 an earlier run again without running signoff.
 
 Exit status: 0 when every figure with a tolerance is within it, 1 when one misses (the table is
@@ -51,7 +51,7 @@ TT_ONLY = ("vos_low_mv", "vos_high_mv")
 # figures of the equations that no bench prints
 ALONE = ("area_um2", "iref_ua")
 
-# the issue's tolerances: relative ones against ngspice's figure, absolute ones in its unit
+# tolerances of the sizing: relative ones against ngspice's figure, absolute ones in its unit
 TOLERANCES = {"ugf_mhz": ("relative", 0.10), "gbw_mhz": ("relative", 0.10), "sr_v_us": ("relative", 0.10),
               "dc_gain_db": ("absolute", 3.0), "pm_deg": ("absolute", 5.0),
               "idd_ua": ("relative", 0.05), "i5_ua": ("relative", 0.05), "i7_ua": ("relative", 0.05),
@@ -184,7 +184,7 @@ def read_runs(folder, kit_short):
 # the equations
 
 def load_equations(kit_short):
-    """The lead's hand equations of the kit, imported when first needed."""
+    """The sizing's hand equations of the kit, imported when first needed."""
     try:
         from .equations import Equations
     except ImportError as error:
@@ -260,7 +260,7 @@ def markdown(kit, sizes, commit, runs, tables, predicted, kit_short):
               "(1 also when a row of the specification is missed; the figures below are read from the run folders)",
               "- ngspice through signoff, from the project's root, at schematic level:", "", "```"]
     lines += runs["commands"]
-    lines += ["```", "", "Tolerances are the issue's: relative ones against ngspice's figure. The offset figures are the "
+    lines += ["```", "", "Relative tolerances are taken against ngspice's figure. The offset figures are the "
               f"offset row's mean - 3 sigma and mean + 3 sigma over its {OFFSET_SAMPLES} mismatch samples at tt. "
               f"slow_cold is the slow corner at {SLOW_COLD[1]} C.", ""]
     misses = []

@@ -296,46 +296,60 @@ class Point:
         return m1["cgd"] + m1["cgb"] + (1 - share) * source
 
     def roots(self):
-        """Poles and zeros of the loop gain in rad/s, and its DC value."""
-        m1, m2, m3, m4, m6 = self.m1, self.m2, self.m3, self.m4, self.m6
+        """DC gain and the poles and zeros of the loop gain in rad/s.
+
+        The second stage with Cc and Rz is the cubic 1 + a1 s + a2 s^2 + a3 s^3 of the two-stage
+        Miller amplifier. Its roots p1, p2 and p_rz approach the closed forms (the Miller pole,
+        gm6 Cc / (C1 C2 + Cc (C1 + C2)) and 1/(Rz C1)) while they lie far apart, and are solved
+        exactly, since a long M6 brings p2 and p_rz within a factor of 3 of each other.
+        """
+        m2, m3, m4, m6 = self.m2, self.m3, self.m4, self.m6
         gain1 = self.pair_transconductance() / (m2["gds"] + m4["gds"])
         gain2 = m6["gm"] / (m6["gds"] + self.output_conductance())
         a0 = gain1 * gain2
         c1, c2, cm, cc = self.capacitances()
-        gm3, gm6 = 1e-6 * m3["gm"], 1e-6 * m6["gm"]
+        gm3, gm6, rz = 1e-6 * m3["gm"], 1e-6 * m6["gm"], self.rz
         r1 = 1e6 / (m2["gds"] + m4["gds"])
         r2 = 1e6 / (m6["gds"] + self.output_conductance())
-        roots = {
-            # the Miller pole, with the share of Cc's current that each stage's own output
-            # resistance carries
-            "p1": 1 / (r1 * (c1 + cc * (1 + gm6 * r2)) + r2 * (c2 + cc)),
-            "p2": gm6 * cc / (c1 * c2 + cc * (c1 + c2)),
-            "p_rz": 1 / (self.rz * c1),
-            "p_mirror": gm3 / cm,
-        }
+        a1 = r1 * (c1 + cc) + r2 * (c2 + cc) + gm6 * r1 * r2 * cc + rz * cc
+        a2 = r1 * r2 * (c1 * c2 + cc * (c1 + c2)) + rz * cc * (r1 * c1 + r2 * c2)
+        a3 = r1 * r2 * rz * c1 * c2 * cc
+        first, second, third = _cubic_poles(a1, a2, a3)
+        roots = {"p1": first, "p2": second, "p_rz": third, "p_mirror": gm3 / cm,
+                 "p2_closed": gm6 * cc / (c1 * c2 + cc * (c1 + c2)), "p_rz_closed": 1 / (rz * c1)}
         roots["z_mirror"] = 2 * roots["p_mirror"]
-        roots["z_rz"] = 1 / (cc * (1 / gm6 - self.rz))
+        roots["z_rz"] = 1 / (cc * (1 / gm6 - rz))
         return a0, roots
 
-    def loop(self, frequency):
-        """Loop gain of the follower at one frequency, the pair's transit phase included."""
+    def mirror(self, frequency):
+        """The first stage's response over its DC value: half the signal direct through M2, half
+        through the mirror's pole and M4's own transit phase. Without that phase it is the pole
+        p_mirror with its zero at twice it."""
         a0, roots = self.roots()
         s = 2j * math.pi * frequency
-        poles = math.prod(1 + s / roots[name] for name in ("p1", "p2", "p_rz", "p_mirror"))
-        gain = a0 * (1 + s / roots["z_mirror"]) * (1 - s / roots["z_rz"]) / poles
-        return gain * cmath.exp(1j * self.transit(frequency))
+        return (1 + cmath.exp(1j * self.transit(frequency, self.m4)) / (1 + s / roots["p_mirror"])) / 2
+
+    def loop(self, frequency):
+        """Loop gain of the follower at one frequency, the transit phases of M1 and M6 included."""
+        a0, roots = self.roots()
+        s = 2j * math.pi * frequency
+        poles = math.prod(1 + s / roots[name] for name in ("p1", "p2", "p_rz"))
+        gain = a0 * self.mirror(frequency) * (1 - s / roots["z_rz"]) / poles
+        return gain * cmath.exp(1j * (self.transit(frequency, self.m1) + self.transit(frequency, self.m6)))
 
     def phase(self, frequency):
-        """Continuous phase of the loop gain in rad."""
+        """Continuous phase of the loop gain in rad. Every pole lies in the left half-plane, so the
+        phase of each factor stays within (-180, 180) deg and the sum needs no unwrapping."""
         a0, roots = self.roots()
-        omega = 2 * math.pi * frequency
-        lag = sum(math.atan(omega / roots[name]) for name in ("p1", "p2", "p_rz", "p_mirror"))
-        return math.atan(omega / roots["z_mirror"]) - math.atan(omega / roots["z_rz"]) - lag + self.transit(frequency)
+        s = 2j * math.pi * frequency
+        lag = sum(cmath.phase(1 + s / roots[name]) for name in ("p1", "p2", "p_rz"))
+        return cmath.phase(self.mirror(frequency)) + cmath.phase(1 - s / roots["z_rz"]) - lag \
+            + self.transit(frequency, self.m1) + self.transit(frequency, self.m6)
 
-    def transit(self, frequency):
-        """Phase of M1's y21 in rad, from its value at the table's frequency, tan(phase) growing with f."""
+    def transit(self, frequency, device):
+        """Phase of a device's y21 in rad, from its value at the table's frequency, tan(phase) growing with f."""
         reference = self.equations.table.grid["frequency_hz"]
-        return math.atan(math.tan(math.radians(self.m1["y21_deg"])) * frequency / reference)
+        return math.atan(math.tan(math.radians(device["y21_deg"])) * frequency / reference)
 
     def crossing(self):
         low, high = 1e3, 1e10
@@ -577,6 +591,35 @@ class Point:
             figures["m7_sat_margin_mv"] = 1000 * (self.vsink - self.m7["vdsat_v"])
             figures["m7c_sat_margin_mv"] = 1000 * (self.vcm - self.vsink - self.m7c["vdsat_v"])
         return figures
+
+
+def _cubic_poles(a1, a2, a3):
+    """Poles (the negated roots, in rad/s) of 1 + a1 s + a2 s^2 + a3 s^3, lowest first.
+
+    The lowest root, near -1/a1, is refined by Newton's method, and the other two follow from the
+    quadratic left after dividing it out; they may be a complex pair.
+    """
+    def value(s):
+        return 1 + s * (a1 + s * (a2 + s * a3))
+
+    def slope(s):
+        return a1 + s * (2 * a2 + 3 * s * a3)
+
+    root = -1 / a1
+    for _ in range(50):
+        step = value(root) / slope(root)
+        root -= step
+        if abs(step) < 1e-12 * abs(root):
+            break
+    b = a2 + a3 * root
+    c = a1 + b * root
+    discriminant = cmath.sqrt(b * b - 4 * a3 * c)
+    others = sorted(((-b + discriminant) / (2 * a3), (-b - discriminant) / (2 * a3)), key=abs)
+    poles = [-root] + [-other for other in others]
+    for pole in poles:
+        if pole.real <= 0:
+            raise TableError(f"the second stage has a pole at {pole / (2 * math.pi):.4g} Hz in the right half-plane")
+    return [pole.real if abs(pole.imag) < 1e-9 * abs(pole) else pole for pole in poles]
 
 
 def _microns(text):
