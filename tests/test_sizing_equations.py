@@ -70,7 +70,7 @@ def cases():
             yield pytest.param(kit_name, corner_name, figure, marks=marks, id=f"{kit_name}-{corner_name}-{figure}")
 
 
-@pytest.mark.parametrize("kit_name, corner_name, figure", cases())
+@pytest.mark.parametrize("kit_name, corner_name, figure", list(cases()))
 def test_equations_within_tolerance_of_ngspice(figures, kit_name, corner_name, figure):
     predicted, simulated = figures[(kit_name, corner_name)]
     difference, tolerance, within = compare.judge(figure, predicted[figure], simulated[figure])
