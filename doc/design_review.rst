@@ -51,7 +51,7 @@ First review
      - The sizing equations held every current at its typical value at every corner, so the 20 % margins on current and GBW were taken against the wrong currents. At slow and cold the SKY130 GBW came out near 11 MHz where the equations gave 15 MHz.
      - high
      - At each corner the sizing scales every current by the reference's own factor, read from a committed table that the ref bench measures.
-     - Step 6, with a sizing test that holds the equations' reference current within 10 % of the ref bench at each corner, and the table of equations against simulation at slow and cold. The ref bench table comes from step 5.
+     - The sizing's equations (``onepair.sizing.equations``) scale every current by the factor of ``onepair/blocks/data/bias_corners_KIT.csv`` at each corner. ``tests/test_sizing_reference.py`` holds Ibias times that factor within 10 % of the ref bench on the reference's schematic at all five corners for 2, 4 and 10 uA on both kits and for 20 uA on SG13G2. On SKY130 at 20 uA the factor measured at 4 uA misses by +20.3 % at ``fast_hot`` and -11.7 % at slow-cold, which the test keeps as two listed misses, so the factor holds there up to about 10 uA. The sizing notes (``doc/sizing_sky130.md``, ``doc/sizing_sg13g2.md``) hold the equations against ngspice at slow-cold on four points a kit, where the base points' UGF reads 10.29 against 10.60 MHz (SKY130) and 10.72 against 10.72 MHz (SG13G2).
    * - R3 resistor temperature coefficient
      - The ``res_xhigh_po`` card declares about -2.5e-3 per K, but ngspice 45 keeps it flat, so a reference built on it would look steadier over temperature than it is on silicon.
      - medium
@@ -66,7 +66,7 @@ First review
      - The search sets W7 and L7 freely, so a front row whose L7 differs from L8 cannot be drawn in one mirror. A W/L estimate of I7 also gave 4.5 times the unit current where 12 was planned.
      - medium
      - M7 is its own array with its gate on M8, and I7 comes from the device tables at M8's gate voltage.
-     - Step 7, with a test that builds front row N and holds the schematic's I5 and I7 within 5 % of the row.
+     - The equations take I7 from M7's table at M8's gate voltage, through the cascode on SG13G2. ``tests/test_sizing_equations.py`` holds I5, I7 and the supply current of the base points within 5 % of the op bench at tt on SKY130 and at tt and slow on SG13G2, and over the eight points of the sizing notes at five corners I5 and I7 lie within 1.1 %. The test that builds front row N follows with the search (step 7).
    * - R6 wrapped phase
      - With Cc open the loop crosses 0 dB near 100 MHz at -208 deg of continuous phase. Wrapped, that reads +152 deg and 332 deg of margin, so the ``cc_open`` fault and a truly unstable op-amp would both pass.
      - high
@@ -96,7 +96,7 @@ First review
      - Only the pair was counted. In a 200-sample SKY130 run the pair alone gave 2.3 mV at 3 sigma and a W 8 L 1 PMOS load raised it to 5.0 mV. A 40-sample estimate also scatters, so a true 5.0 mV reads above 6 mV for about one seed in ten.
      - medium
      - The offset equation carries the load and current-factor terms, each load device has at least 16 um2 of gate with L of at least 2 um, and the search keeps a 20 % margin.
-     - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.10 to 2.23 mV at 300 samples. The comparison with the sizing's offset equation follows in step 6.
+     - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.10 to 2.23 mV at 300 samples. The sizing's offset equation gives -1.38 to 4.25 mV (SKY130) and -1.17 to 2.17 mV (SG13G2) on the base points (sizing notes), within 0.5 mV of the 300-sample ends and 0.9 mV of the row's 40.
    * - R12 missing entry point
      - ``onepair signoff build/opamp_sky130.gds`` had no place in the plan, and no command ran our own checks on a GDS.
      - medium
@@ -170,27 +170,27 @@ Six more findings came after the second reading and keep the review's numbering.
      - With L bounded at 4 um, as the plan first had it, and a pair of W 10 um, one SG13G2 stage gives 26.5 dB at ss and 125 C (NMOS gm/gds about 24 at L 1 um). The op-amp then misses 60 dB at that corner wherever the search lands inside its bounds.
      - high
      - On SG13G2 the bounds of L1, L3, L5 and L7 reach 10 um and W1 reaches 96 um, so the NMOS devices can run with long channels in weak inversion (about 33 dB a stage at L 4 um, W 40 um and 4 uA). R17 below takes L1 back to 4 um.
-     - Step 6, with the table of equations against ngspice for SG13G2 at the slow corner, and step 8, where ``signoff run`` of ``opamp_sg13g2`` judges ``dc_gain`` at every corner.
+     - The sizing note of SG13G2: the equations' gain lies within 0.76 dB of the loop bench at every corner of four points, the base point reading 61.56 against 62.32 dB at slow. The SG13G2 tables reach L 10 um. ``signoff run`` of ``opamp_sg13g2`` judges ``dc_gain`` at every corner (62.32 dB at slow on the schematic).
    * - R17 long input pair eats the phase margin
      - Found by one reviewer after R16, who ran the plan's topology in ngspice on SG13G2 with an ideal bias, Cc, Rz and load. At the slow corner the gain reaches 60 dB only with L1 of 8 um or more, and there the margin falls from 60 deg (W 40 L 4) to 40 to 43 deg (W 48 L 8) and to -1 to 13 deg (W 96 L 10). Neither GBW = gm1/Cc nor p2 = gm6/CL moves with L1, so the equations rate all three alike.
      - high
      - On SG13G2 L1 stays at 4 um or less, the pair's transit phase and gate load enter the equations, and the sink M7 is cascoded. A pair of W 40 L 4 with M7 of W 120 L 4 under a W 120 L 1 cascode gave 65.4 dB at the slow corner and 59 to 61 deg at all five corners.
-     - Step 6, with the table of equations against ngspice at every corner, and step 8, with ``signoff run`` of ``opamp_sg13g2`` at every corner.
+     - The SG13G2 base point is the review's point (pair W 40 L 4, M7 W 120 L 4 under a W 120 L 1 cascode). Its loop bench reads 62.32 dB at slow and a margin of 64.07 to 76.62 deg at the five corners. The equations count M1's transit phase from the y21 column (-5.7 deg at 10 MHz for this pair) and the share of its gate that loads the output, and hold the margin within 1.8 deg of the bench at every corner (sizing note of SG13G2). A pair of W 20 L 2 is the note's fourth point.
    * - R18 device tables at one drain voltage and one finger width
      - At the SG13G2 slow corner the pair's drain sits only 0.26 to 0.29 V above its source. There gm/gds is 28 and not the 36 of the table taken at 0.55 V, so the first stage gives 28 dB where 32.7 dB was counted. M7 of W 120 L 4 on an M8 of W 10 L 4 carries 42, 54 or 90 uA when drawn in fingers of 5, 10 or 40 um, where the W ratio says 48 uA. A PMOS threshold also moves from 0.35 V to 0.53 V between 16 um fingers and a single 64 um finger.
      - high
      - The device tables gain a drain-voltage axis and are swept at the finger width that the builder draws, and the node voltages are solved at each corner.
-     - Step 6, with a sizing test in CI that holds I7 and the pair's drain voltage of a front row within 5 % of ngspice, at the typical and slow corners on SG13G2.
+     - The tables have 11 to 12 points of VDS from 50 mV, and each device is swept at the finger width that the builder draws for wide devices, with a narrow table of its own for the reference's cascode diode. ``tests/test_sizing_equations.py`` holds I7 and both drains of the pair (``vmirror_v``, ``vstage1_v``) within 5 % of the op bench at tt and slow on SG13G2, where they read within 0.9 % and 0.04 %, and over the eight points of the sizing notes the drains lie within 1.9 mV. Devices drawn in fingers narrower than the widest are still read at the widest finger (study "Hand equations against ngspice").
    * - R19 long M6 loads the first-stage output
      - M6 of W 96 L 2 puts 1.4 to 1.5 pF of gate on the first-stage output, and with it the loop bench read 41 to 44 deg at every corner. With M6 of W 32 L 0.5 it read 63 to 64 deg. The plan's p2 = gm6/CL gives 42 MHz for both.
      - high
      - The second pole is taken as gm6 Cc/(C1 C2 + Cc (C1 + C2)) with M6's gate in C1, the pole at 1/(Rz C1) is counted, and Rz is placed from that second pole.
-     - Steps 6 and 8. The hand-calculated phase margin of one front row must agree with the loop bench within 5 deg.
+     - The points with M6 W 96 L 2 in both sizing notes. The loop bench reads a margin of 41.2 to 64.4 deg on SKY130 and 23.1 to 43.9 deg on SG13G2, and the equations lie within 1.9 deg and 1.1 deg of it at every corner. At this point the closed form 1/(Rz C1) put the third pole at half its place, so the equations solve the second stage's cubic exactly, and M6's own transit phase is counted (study "Hand equations against ngspice").
    * - R20 mirror pole of a large load
      - A PMOS load of W 40 L 4 has 1.16 to 1.25 pF of gate per device at 8 to 12 uA, which puts the mirror pole at 7.1 to 7.8 MHz. On the base point that took the slow-corner UGF from 13.0 to 9.95 MHz and the margin to 51 to 53 deg, while the plan had set aside a fixed 9 to 13 deg for the doublet.
      - medium
      - The mirror pole and its zero are computed at each corner and enter the UGF and the phase margin.
-     - Step 6, in the same table of equations against ngspice, with one row whose load is W 40 L 4.
+     - The points with a load of W 40 L 4 in both sizing notes. The equations compute the mirror pole and M4's transit phase on the mirrored half at each corner, and lie within 1.8 deg (SKY130) and 2.8 deg (SG13G2) of the loop bench's margin and within 6 % of its UGF. Their slew rate misses on SG13G2 at four corners, which the study lists with its likely cause.
 
 Bias reference findings
 -----------------------
@@ -260,7 +260,7 @@ R27 and R28 come from the review's schematic run of the plan's SKY130 budget (pa
      - PSRR at 10 kHz read 49.2 dB at ss, 1.62 V and -40 C with M5 of 5 units, 51.2 dB with 4 and 47.3 dB with 6. At the CI corners it was 50.7 dB or more.
      - medium
      - The equations carry PSRR at 10 kHz at each corner and at slow-cold with 2 dB of margin, and the crossings run it on the extracted netlist.
-     - Step 6, with the table of equations against ngspice at slow-cold, and step 10. The SKY130 base point reads 49.4 dB at the slow corner on the schematic, a miss listed in the pending list until the sizing replaces the base point, and SG13G2 53.8 dB.
+     - Step 6, with the table of equations against ngspice at slow-cold, and step 10. The SKY130 base point reads 49.4 dB at the slow corner on the schematic, a miss listed in the pending list until the sizing replaces the base point, and SG13G2 53.8 dB. The sizing's PSRR (a nodal solution of the small-signal network) gives 49.15 and 55.25 dB there, and 47.05 dB (bench 48.13) on SKY130 at slow-cold (sizing notes).
 
 Reference as built
 ------------------
@@ -320,3 +320,11 @@ The R30 figures come from ``pytest -s tests/test_bias.py -k between_table_points
    make bias-resistor-table
    scripts/bias-corner-table
 
+
+The figures under R2, R5 and R16 to R20 come from the sizing notes, whose ngspice runs were made at commit 46b27bf with the commands that the study "Hand equations against ngspice" lists, and from ``pytest -s tests/test_sizing_reference.py tests/test_sizing_equations.py`` on the same tree.
+
+.. code-block:: sh
+
+   onepair size --kit sky130 --compare cells/opamp_base_sky130.toml -j 2 -o build/size/opamp_base_sky130.md
+   scripts/sizing-note --kit sky130
+   scripts/sizing-note --kit ihp-sg13g2

@@ -317,6 +317,17 @@ an unknown kit, a sizes file that is missing, garbled or for the other kit, a de
 missing or garbled, or a `--figures` folder of another sizes file. Each failure is one line on
 stderr. `onepair size --kit K -o fronts/K.csv`, the sizing search, is not written yet.
 
+The equations read device tables that `make tables` (part of `make all`) sweeps in ngspice with
+`scripts/device-tables`: every MOS of the kit over L, VSB, VGS and VDS at the five corners of the
+bias table, one finger at the builder's widest finger, with the current, gm, gmb, gds, the
+saturation voltage, Cgg, Cgd, Cgb, Cdd and the phase of y21 at 10 MHz. The tables hold about 9 MB
+(SG13G2) and 11 MB (SKY130), so they are built, not committed, into `onepair/sizing/tables/`,
+beside a small mismatch table and a table of the op-amp's resistor and MIM unit at every corner.
+`JOBS` sets the ngspice runs that share the cores (2 unless given). `doc/sizing_sky130.md` and
+`doc/sizing_sg13g2.md`, which `scripts/sizing-note` writes from the runs of `onepair size
+--compare`, put the equations beside ngspice for four points a kit, and the study "Hand equations
+against ngspice" explains the equations and their misses.
+
 ## Checks
 
 Two checks of our own judge what extraction and LVS cannot see, and `make test` runs them on
@@ -376,10 +387,11 @@ and without these lines.
 | onepair/route.py | the router: wires on tracks, via stacks and a spacing check over every net |
 | onepair/blocks | the bias reference, placed and routed from primitives, its tables in `data`, and the op-amp's parts |
 | onepair/checks | the centroid, ring, latch-up and wide-metal spacing checks |
+| onepair/sizing | the device tables' reader, the op-amp's hand equations and their comparison with ngspice (`onepair size --compare`) |
 | onepair/netlist.py | schematic netlists from cell parameters |
 | benches | ngspice testbenches, one for each bench of the specification, and the scripts that stage them |
-| cells | the op-amp's sizes files |
+| cells | the op-amp's sizes files, the base points and in `points` the further points of the sizing notes |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest suite, with cases (our inputs), fixtures and faults |
-| doc | design notes (`primitives.md`), the design review table and studies |
-| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables, and `opamp-estimates`, which prints the estimates of a sizes file |
+| doc | design notes (`primitives.md`), the sizing notes, the design review table and studies |
+| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables, `opamp-estimates`, which prints the estimates of a sizes file, `device-tables`, which sweeps the sizing's device tables, and `sizing-note`, which writes the sizing notes |
