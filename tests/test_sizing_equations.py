@@ -1,6 +1,7 @@
 """The sizing's equations against ngspice on the base points, at tt on SKY130 and at tt and slow on
 SG13G2, with the tolerances of the side-by-side table (onepair.sizing.compare.TOLERANCES)."""
 
+import argparse
 import os
 import subprocess
 import sys
@@ -10,7 +11,9 @@ import pytest
 from onepair import Kit, netlist, spice
 from onepair.blocks.opamp import Opamp
 from onepair.sizing import compare, corners
+from onepair.sizing import equations as equations_module
 from onepair.sizing.equations import Equations
+from onepair.sizing.tables import TableError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DRIVER = os.path.join(ROOT, "benches", "opamp_bench.py")
@@ -77,3 +80,76 @@ def test_equations_within_tolerance_of_ngspice(figures, kit_name, corner_name, f
     print(f"{kit_name} {corner_name} {figure}: equations {predicted[figure]:.4g}, ngspice {simulated[figure]:.4g}, "
           f"{difference} (tolerance {tolerance})")
     assert within, f"{figure}: equations {predicted[figure]:.4g} against ngspice {simulated[figure]:.4g}"
+
+
+# the equations' own pieces
+
+def test_cubic_poles_of_a_known_polynomial():
+    """(1 + s/1e4)(1 + s/1e8)(1 + s/3e8), whose coefficients come in any order of its poles."""
+    poles = (1e4, 1e8, 3e8)
+    for order in (poles, poles[::-1]):
+        a1 = sum(1 / pole for pole in order)
+        a2 = sum(1 / (order[i] * order[j]) for i in range(3) for j in range(i + 1, 3))
+        a3 = 1 / (order[0] * order[1] * order[2])
+        found = equations_module._cubic_poles(a1, a2, a3)
+        assert [abs(pole) for pole in found] == pytest.approx(sorted(poles), rel=1e-9)
+
+
+def test_cubic_poles_of_a_complex_pair():
+    """(1 + s/1e4)(1 + s/(q w0) + (s/w0)^2) with w0 = 1e8 and q = 2 leaves a pair at 1e8 rad/s."""
+    w0, q = 1e8, 2.0
+    a1 = 1 / 1e4 + 1 / (q * w0)
+    a2 = 1 / w0 ** 2 + 1 / (1e4 * q * w0)
+    a3 = 1 / (1e4 * w0 ** 2)
+    first, second, third = equations_module._cubic_poles(a1, a2, a3)
+    assert first == pytest.approx(1e4, rel=1e-9)
+    assert abs(second) == pytest.approx(w0, rel=1e-9) and abs(third) == pytest.approx(w0, rel=1e-9)
+    assert second == pytest.approx(third.conjugate(), rel=1e-9) and second.real > 0
+
+
+def test_right_half_plane_pole_fails():
+    """1 - s/1e6 has its root in the right half-plane."""
+    with pytest.raises(TableError, match="right half-plane"):
+        equations_module._cubic_poles(-1e-6, 1e-20, 1e-36)
+
+
+@pytest.mark.parametrize("edges, slower", [((8.0, 9.0), 8.0), ((9.0, 8.0), 8.0)])
+def test_slew_rate_is_the_slower_edge(monkeypatch, edges, slower):
+    model = Equations("ihp-sg13g2")
+    point = equations_module.Point(model, Opamp.from_file(os.path.join(ROOT, SIZES["ihp-sg13g2"])), model.corners["tt"])
+    monkeypatch.setattr(point, "edges", lambda: edges)
+    assert point.slew() == slower
+
+
+def test_missing_table_folder_exits_2_with_one_line(tmp_path, capsys):
+    arguments = argparse.Namespace(kit="ihp-sg13g2", compare=os.path.join(ROOT, SIZES["ihp-sg13g2"]), jobs=2,
+                                   output=None, figures=os.path.join(ROOT, "tests", "cases", "size_compare",
+                                                                     "opamp_sg13g2"))
+    status = compare.command(arguments, equations=lambda short: Equations(short, folder=str(tmp_path)))
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 2 and len(error) == 1 and "cannot be read" in error[0], error
+
+
+@pytest.mark.parametrize("table, edit, message", [
+    ("sg13g2_mismatch.csv", lambda text: text.replace("nmos,1,", "nmos,1"), "fields"),
+    ("sg13g2_passives.csv", lambda text: "\n".join(text.splitlines()[:-1]) + "\n", "no corner slow_cold"),
+    ("sg13g2.csv", lambda text: text, "holds no rows"),
+])
+def test_garbled_table_fails(tmp_path, table, edit, message):
+    for name in ("sg13g2.csv", "sg13g2_mismatch.csv", "sg13g2_passives.csv"):
+        source = os.path.join(ROOT, "onepair", "sizing", "tables", name)
+        if name == table and name == "sg13g2.csv":
+            with open(source) as stream:
+                text = stream.readline() + stream.readline()
+        else:
+            with open(source) as stream:
+                text = stream.read()
+        (tmp_path / name).write_text(edit(text) if name == table else text)
+    with pytest.raises(TableError, match=message):
+        Equations("ihp-sg13g2", folder=str(tmp_path))
+
+
+def test_unknown_corner_fails():
+    model = Equations("ihp-sg13g2")
+    with pytest.raises(TableError, match="no corner 'slow_hot'"):
+        model.predict(Opamp.from_file(os.path.join(ROOT, SIZES["ihp-sg13g2"])), "slow_hot")

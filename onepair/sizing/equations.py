@@ -442,7 +442,11 @@ class Point:
         return 20 * math.log10(abs(differential / common))
 
     def slew(self):
-        """Slower of the two edges in V/us, averaged over the bench's window from 35 % to 65 % of VDD.
+        """Slower of the two edges in V/us."""
+        return min(self.edges())
+
+    def edges(self):
+        """Rising and falling edge in V/us, each averaged over the bench's window from 35 % to 65 % of VDD.
 
         The step runs from VDD/4 to 3 VDD/4. On the rising edge M2 carries the tail into Cc with its
         gate at 3 VDD/4, and on the falling edge M1 does with its gate on the output, unless M7's
@@ -480,7 +484,7 @@ class Point:
         def average(rate):
             return 1e-6 * 0.3 * vdd / sum(0.3 * vdd / len(levels) / rate(level) for level in levels)
 
-        return min(average(rising), average(falling))
+        return average(rising), average(falling)
 
     def sink_current(self, vout):
         """M7's current in uA with the output at vout, through the cascode on SG13G2."""
