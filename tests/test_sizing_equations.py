@@ -153,3 +153,16 @@ def test_unknown_corner_fails():
     model = Equations("ihp-sg13g2")
     with pytest.raises(TableError, match="no corner 'slow_hot'"):
         model.predict(Opamp.from_file(os.path.join(ROOT, SIZES["ihp-sg13g2"])), "slow_hot")
+
+
+def test_operating_point_outside_the_table_fails():
+    """A kept bias past the table's VSB, VGS or VDS would take the edge's values, so it fails;
+    a VDS under the least one is inside, where the current takes the shape of weak inversion."""
+    model = Equations("ihp-sg13g2")
+    device = equations_module.Transistor(model.table, "nmos", "tt", 4.0, 8, 5.0)
+    grid = model.table.grid
+    device.bias(0.3, grid["vds"][0] / 2, grid["devices"]["nmos"]["vsb"][-1])
+    for vgs, vds, vsb in ((0.3, 0.3, grid["devices"]["nmos"]["vsb"][-1] + 0.01), (grid["vgs"][-1] + 0.01, 0.3, 0.0),
+                          (0.3, grid["vds"][-1] + 0.01, 0.0)):
+        with pytest.raises(TableError, match="lies outside the table"):
+            device.bias(vgs, vds, vsb)

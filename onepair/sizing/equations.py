@@ -6,7 +6,6 @@ the device's own bias, and the figures follow from the usual two-stage expressio
 """
 
 import cmath
-import csv
 import math
 
 from ..blocks.bias import has_cascode
@@ -16,7 +15,6 @@ from . import corners as corner_table
 from .tables import Table, TableError, path, read_rows, root
 
 LOAD_F = 2e-12
-BOLTZMANN_Q = 8.617333e-5
 
 # the reference's legs beside the output leg: both core branches, the sense copy of a quarter,
 # and on SG13G2 the cascode leg of a quarter
@@ -102,7 +100,11 @@ class Transistor:
         return self.slice.vgs_for(current_ua / self.w_um, vds=vds, vsb=vsb, diode=diode, clamp=clamp)
 
     def bias(self, vgs, vds, vsb=0.0):
-        """Fix the operating point; every W-scaled column is then the device's total, in uA, uS and fF."""
+        """Fix the operating point; every W-scaled column is then the device's total, in uA, uS and fF.
+        A point outside the table fails, since its values would be those of the table's edge."""
+        if not self.slice.inside(vgs, vds, vsb):
+            raise TableError(f"{self.kind} of L {self.l_um:g} um at VGS {vgs:.3f} V, VDS {vds:.3f} V, VSB {vsb:.3f} V "
+                             f"at {self.slice.corner} lies outside the table")
         values = self.slice.at(vgs, vds, vsb)
         self.values = {name: value * self.w_um if name.endswith("_um") else value for name, value in values.items()}
         self.values.update(vgs=vgs, vds=vds, vsb=vsb)

@@ -25,8 +25,8 @@ GRIDS = {
         "vgs": _steps(0.05, 1.5, 0.05),
         "vds": [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.9, 1.2, 1.6, 2.0],
         "devices": {
-            "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5]},
-            "nmos_lvt": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5]},
+            "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5, 0.75]},
+            "nmos_lvt": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0, 0.25, 0.5, 0.75]},
             "pmos": {"l": [0.15, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0], "vsb": [0.0]},
         },
     },
@@ -36,7 +36,7 @@ GRIDS = {
         "vgs": _steps(0.0, 1.1, 0.05),
         "vds": [0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.45, 0.6, 0.8, 1.0, 1.35],
         "devices": {
-            "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0], "vsb": [0.0, 0.15, 0.3, 0.45]},
+            "nmos": {"l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0], "vsb": [0.0, 0.15, 0.3, 0.45, 0.6]},
             "pmos": {"l": [0.13, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0], "vsb": [0.0]},
             # the reference's cascode diode, drawn narrow (opamp STYLE cascode_diode_w)
             "nmos_narrow": {"model": "nmos", "finger_um": 0.3, "l": [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 10.0],
@@ -207,9 +207,19 @@ class Device:
                     b = _transformed(table.data[(device, corner, high, vsb, vgs, vds)])
                     self.points[(vsb, vgs, vds)] = [x + fraction * (y - x) for x, y in zip(a, b)]
 
+    def inside(self, vgs, vds, vsb=0.0):
+        """Whether a bias lies within the table's VGS, VSB and VDS, a VDS under the least one
+        counting as inside (where `current` shapes the current and the other columns are those of
+        the least VDS)."""
+        tolerance = 1e-9
+        return (self.vgs[0] - tolerance <= vgs <= self.vgs[-1] + tolerance and vds <= self.vds[-1] + tolerance
+                and self.vsb[0] - tolerance <= vsb <= self.vsb[-1] + tolerance)
+
     def at(self, vgs, vds, vsb=0.0):
         """Every column per um of W at one bias: cubic (Catmull-Rom) in VGS away from the ends of
-        its axis and linear in VSB and VDS, on the log of the current and the ratios to it."""
+        its axis and linear in VSB and VDS, on the log of the current and the ratios to it. A bias
+        outside the table takes the values at its edge, which the solvers' brackets rely on; an
+        operating point that is kept must pass `inside`."""
         weights = [_linear_weights(self.vsb, vsb), _cubic_weights(self.vgs, vgs), _linear_weights(self.vds, vds)]
         total = None
         for vsb_point, vsb_weight in weights[0]:

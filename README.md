@@ -320,8 +320,8 @@ stderr. `onepair size --kit K -o fronts/K.csv`, the sizing search, is not writte
 The equations read device tables that `make tables` (part of `make all`) sweeps in ngspice with
 `scripts/device-tables`: every MOS of the kit over L, VSB, VGS and VDS at the five corners of the
 bias table, one finger at the builder's widest finger, with the current, gm, gmb, gds, the
-saturation voltage, Cgg, Cgd, Cgb, Cdd and the phase of y21 at 10 MHz. The tables hold about 9 MB
-(SG13G2) and 11 MB (SKY130), so they are built, not committed, into `onepair/sizing/tables/`,
+saturation voltage, Cgg, Cgd, Cgb, Cdd and the phase of y21 at 10 MHz. The tables hold about 11 MB
+(SG13G2) and 14 MB (SKY130), so they are built, not committed, into `onepair/sizing/tables/`,
 beside a small mismatch table and a table of the op-amp's resistor and MIM unit at every corner.
 `JOBS` sets the ngspice runs that share the cores (2 unless given). `doc/sizing_sky130.md` and
 `doc/sizing_sg13g2.md`, which `scripts/sizing-note` writes from the runs of `onepair size

@@ -8,15 +8,15 @@ The sizing search will rate each op-amp point with hand equations, so the equati
 
 | Kit | Device | L (um) | VSB (V) | VGS (V) | VDS (V) |
 |---|---|---|---|---|---|
-| SKY130 | `nfet_01v8`, `nfet_01v8_lvt` | 0.5 to 4, 7 points | 0, 0.25, 0.5 | 0.05 to 1.5 in 50 mV | 12 points from 0.05 to 2.0 |
+| SKY130 | `nfet_01v8`, `nfet_01v8_lvt` | 0.5 to 4, 7 points | 0, 0.25, 0.5, 0.75 | 0.05 to 1.5 in 50 mV | 12 points from 0.05 to 2.0 |
 | SKY130 | `pfet_01v8` | 0.15 to 4, 10 points | 0 | 0.05 to 1.5 in 50 mV | 12 points from 0.05 to 2.0 |
-| SG13G2 | `sg13_lv_nmos` | 0.5 to 10, 10 points | 0, 0.15, 0.3, 0.45 | 0 to 1.1 in 50 mV | 11 points from 0.05 to 1.35 |
+| SG13G2 | `sg13_lv_nmos` | 0.5 to 10, 10 points | 0, 0.15, 0.3, 0.45, 0.6 | 0 to 1.1 in 50 mV | 11 points from 0.05 to 1.35 |
 | SG13G2 | `sg13_lv_pmos` | 0.13 to 10, 13 points | 0 | 0 to 1.1 in 50 mV | 11 points from 0.05 to 1.35 |
 | SG13G2 | `sg13_lv_nmos` at W 0.3 um | 0.5 to 10, 10 points | 0 | 0 to 1.1 in 50 mV | 11 points from 0.05 to 1.35 |
 
 The narrow SG13G2 entry is the reference's cascode diode, whose W of 0.3 um moves its threshold far enough to matter: read from the 5 um table, M7's saturation margin came out 22 mV low at slow.
 
-Each bias point gives the current, the saturation voltage of the model, and the terminal admittances of three copies of the finger, excited at the gate, the drain and the bulk. gm, gmb and gds are the real parts at 1 Hz, and Cgg, Cgd, Cgb, Cdd and the phase of y21 are read at 10 MHz, near the op-amp's unity-gain frequency. The capacitances include overlap and junction, which BSIM4's instance parameters in ngspice leave out. The tables hold 9.1 MB (SG13G2) and 11.0 MB (SKY130), well over the 2 MB that could be committed, so `make tables` builds them. On 8 cores with 6 runs at once the two kits took 7 s and 14 s. The time of `make` on 2 cores is in the CI run's log.
+Each bias point gives the current, the saturation voltage of the model, and the terminal admittances of three copies of the finger, excited at the gate, the drain and the bulk. gm, gmb and gds are the real parts at 1 Hz, and Cgg, Cgd, Cgb, Cdd and the phase of y21 are read at 10 MHz, near the op-amp's unity-gain frequency. The capacitances include overlap and junction, which BSIM4's instance parameters in ngspice leave out. The tables hold 10.5 MB (SG13G2) and 14.1 MB (SKY130), well over the 2 MB that could be committed, so `make tables` builds them. With six runs at once on six cores the two kits took 66 s together. An operating point that the equations keep must lie inside the table's VGS, VSB and VDS (a VDS under 50 mV counts as inside), so a point that only the table's edge could give fails instead of taking the edge's values.
 
 The reader interpolates in log L, linearly in VSB and VDS, and with Catmull-Rom cubics in VGS. It works on the log of the current, gm and gmb as ratios to the current, and gds as the log of that ratio, since gds falls by a decade within 0.2 V as a device leaves triode. Below the least VDS of 50 mV the current falls to zero as 1 - exp(-VDS/UT). `tests/test_device_tables.py` holds one table point of every device against a direct operating point and AC run (within 1 % for the current, the capacitances and the phase, 2 % for the conductances), one point between grid values (5 %, and 12 % for gds and the phase), and gm/ID under q/kT at every point of both tables.
 
