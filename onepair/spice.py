@@ -87,6 +87,21 @@ def command_bench(kit, command, netlist, folder, timeout=900):
     return subprocess.run(command, capture_output=True, text=True, env=variables, timeout=timeout)
 
 
+# instance prefix of each kit's MOS inside its model subcircuit, and its names of the parameters
+# that differ between the kits
+DEVICE_PARAMETERS = {
+    "sky130": ("m", {"id": "id", "vdsat": "vdsat", "junction": "capbd"}),
+    "sg13g2": ("n", {"id": "ids", "vdsat": "vdss", "junction": "cjd"}),
+}
+
+
+def device_parameter(kit, kind, instance, name):
+    """ngspice's vector of an operating-point parameter (gm, gds, cgg, cdd, id, vdsat, junction)
+    of the MOS of `kind` placed as the subcircuit instance `instance` (xdut.xpair_a1)."""
+    prefix, names = DEVICE_PARAMETERS[kit.short_name]
+    return f"@{prefix}.{instance}.{prefix}{kit.model(kind)}[{names.get(name, name)}]"
+
+
 def base_net(name):
     """The schematic net of an extracted piece (tail__3 is a piece of tail)."""
     return name.split("__")[0]
@@ -109,13 +124,16 @@ def signoff_paths():
     return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
 
 
-def run_deck(deck, folder, timeout=1800):
+def run_deck(deck, folder, timeout=1800, environment=None):
     """Run one deck in batch mode in its folder with one thread, keep its output in ngspice.out, and return stdout.
+
+    A run of our own outside signoff passes the kit's `environment(kit, folder)`, which loads the
+    SG13G2 models; a bench under signoff already has it.
 
     A failed run raises DeckError with the deck's own reasons (lines such as "loop bench: ...")
     first, since ngspice's closing lines can push them out of the tail that follows.
     """
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment = dict(environment or os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, capture_output=True, text=True,
                                 env=environment, timeout=timeout)

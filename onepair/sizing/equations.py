@@ -211,9 +211,7 @@ class Point:
         # second stage
         vout = vcm
         if self.cascode:
-            point["vsink"] = _bisect(lambda vs: self.m7.current(self.vgs8, vs)
-                                     - self.m7c.current(self.vcas - vs, vout - vs, vs),
-                                     1e-4, max(min(vout, self.vcas) - 1e-4, 2e-4), "the cascode's source")
+            point["vsink"] = self.sink_node(vout)
             point["i7"] = self.m7.current(self.vgs8, point["vsink"])
         else:
             point["i7"] = self.m7.current(self.vgs8, vout)
@@ -303,8 +301,11 @@ class Point:
         The second stage with Cc and Rz is the cubic 1 + a1 s + a2 s^2 + a3 s^3 of the two-stage
         Miller amplifier. Its roots p1, p2 and p_rz approach the closed forms (the Miller pole,
         gm6 Cc / (C1 C2 + Cc (C1 + C2)) and 1/(Rz C1)) while they lie far apart, and are solved
-        exactly, since a long M6 brings p2 and p_rz within a factor of 3 of each other.
+        exactly, since a long M6 brings p2 and p_rz within a factor of 3 of each other. They are
+        solved once, at the point's bias.
         """
+        if hasattr(self, "_roots"):
+            return self._roots
         m2, m3, m4, m6 = self.m2, self.m3, self.m4, self.m6
         gain1 = self.pair_transconductance() / (m2["gds"] + m4["gds"])
         gain2 = m6["gm"] / (m6["gds"] + self.output_conductance())
@@ -317,11 +318,11 @@ class Point:
         a2 = r1 * r2 * (c1 * c2 + cc * (c1 + c2)) + rz * cc * (r1 * c1 + r2 * c2)
         a3 = r1 * r2 * rz * c1 * c2 * cc
         first, second, third = _cubic_poles(a1, a2, a3)
-        roots = {"p1": first, "p2": second, "p_rz": third, "p_mirror": gm3 / cm,
-                 "p2_closed": gm6 * cc / (c1 * c2 + cc * (c1 + c2)), "p_rz_closed": 1 / (rz * c1)}
+        roots = {"p1": first, "p2": second, "p_rz": third, "p_mirror": gm3 / cm}
         roots["z_mirror"] = 2 * roots["p_mirror"]
         roots["z_rz"] = 1 / (cc * (1 / gm6 - rz))
-        return a0, roots
+        self._roots = a0, roots
+        return self._roots
 
     def mirror(self, frequency):
         """The first stage's response over its DC value: half the signal direct through M2, half
@@ -452,8 +453,9 @@ class Point:
 
         The step runs from VDD/4 to 3 VDD/4. On the rising edge M2 carries the tail into Cc with its
         gate at 3 VDD/4, and on the falling edge M1 does with its gate on the output, unless M7's
-        current over Cc and the load is the smaller rate, where M6 turns off. At each output level the tail node is solved from the
-        tables, so a tail or pair pushed toward triode by the input's level slows the edge.
+        current over Cc and the load is the smaller rate, where M6 turns off. At each output level
+        the tail node is solved from the tables, so a tail or pair pushed toward triode by the
+        input's level slows the edge.
         """
         c1, c2, cm, cc = self.capacitances()
         cc_f = 1e-15 * self.cc_ff
@@ -488,13 +490,14 @@ class Point:
 
         return average(rising), average(falling)
 
+    def sink_node(self, vout):
+        """The cascode's source with the output at vout, where M7 and M7c carry the same current."""
+        return _bisect(lambda vs: self.m7.current(self.vgs8, vs) - self.m7c.current(self.vcas - vs, vout - vs, vs),
+                       1e-4, max(min(vout, self.vcas) - 1e-4, 2e-4), "the cascode's source")
+
     def sink_current(self, vout):
         """M7's current in uA with the output at vout, through the cascode on SG13G2."""
-        if not self.cascode:
-            return self.m7.current(self.vgs8, vout)
-        vsink = _bisect(lambda vs: self.m7.current(self.vgs8, vs) - self.m7c.current(self.vcas - vs, vout - vs, vs),
-                        1e-4, max(min(vout, self.vcas) - 1e-4, 2e-4), "the cascode's source")
-        return self.m7.current(self.vgs8, vsink)
+        return self.m7.current(self.vgs8, self.sink_node(vout) if self.cascode else vout)
 
     def offset(self):
         """Mean and three sigma of the input offset in mV: the systematic term and the mismatch of
@@ -537,8 +540,7 @@ class Point:
         m7 = self.m7.copy()
         if self.cascode:
             m7c = self.m7c.copy()
-            vsink = _bisect(lambda vs: m7.current(self.vgs8, vs) - m7c.current(self.vcas - vs, vout - vs, vs),
-                            1e-3, max(min(vout, self.vcas) - 1e-3, 2e-3), "the cascode's source")
+            vsink = self.sink_node(vout)
             m7.bias(self.vgs8, vsink)
             m7c.bias(self.vcas - vsink, vout - vsink, vsink)
         else:
