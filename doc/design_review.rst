@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the Onepair architecture lists twenty cases (R1 to R20) in which the plan would have drawn, sized or passed something wrong, and a second reading of the plan found five more (S1 to S5). We keep them here under the names the review gave them, each with the case that fails, its severity, the fix now in the plan and what covers it. Where nothing covers a finding yet, the entry names the step of the Onepair architecture (section Order of work) that will.
+The design review of the Onepair architecture lists twenty cases (R1 to R20) in which the architecture as first written would have drawn, sized or passed something wrong, and a second reading of it found five more (S1 to S5). We keep them here under the names the review gave them, each with the case that fails, its severity, the fix now in the Onepair architecture and what covers it. Where nothing covers a finding yet, the entry names the step of the Onepair architecture (section Order of work) that will.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -51,12 +51,12 @@ First review
      - The sizing equations held every current at its typical value at every corner, so the 20 % margins on current and GBW were taken against the wrong currents. At slow and cold the SKY130 GBW came out near 11 MHz where the equations gave 15 MHz.
      - high
      - At each corner the sizing scales every current by the reference's own factor, read from a committed table that the ref bench measures.
-     - The sizing's equations (``onepair.sizing.equations``) scale every current by the factor of ``onepair/blocks/data/bias_corners_KIT.csv`` at each corner. ``tests/test_sizing_reference.py`` holds Ibias times that factor within 10 % of the ref bench on the reference's schematic at all five corners for 2, 4 and 10 uA on both kits and for 20 uA on SG13G2. On SKY130 at 20 uA the factor measured at 4 uA misses by +20.3 % at ``fast_hot`` and -11.7 % at slow-cold, which the test keeps as two listed misses, so the factor holds there up to about 10 uA. The sizing notes (``doc/sizing_sky130.md``, ``doc/sizing_sg13g2.md``) hold the equations against ngspice at slow-cold on four points a kit, where the base points' UGF reads 10.29 against 10.60 MHz (SKY130) and 10.72 against 10.72 MHz (SG13G2).
+     - The sizing's equations (``onepair.sizing.equations``) scale every current by the factor of ``onepair/blocks/data/bias_corners_KIT.csv`` at each corner. ``tests/test_sizing_reference.py`` holds Ibias times that factor within 10 % of the ref bench on the reference's schematic at all five corners for 2, 4 and 10 uA on both kits and for 20 uA on SG13G2. On SKY130 at 20 uA the factor measured at 4 uA misses by +20.3 % at ``fast_hot`` and -11.7 % at slow-cold, which the test keeps as two listed misses, so the factor holds there up to about 10 uA. The sizing notes "Hand equations against ngspice on SKY130" and "Hand equations against ngspice on SG13G2" hold the equations against ngspice at slow-cold on four points a kit. In their sections Point: base the base points' UGF at slow-cold reads 10.29 against 10.60 MHz (SKY130) and 10.72 against 10.72 MHz (SG13G2).
    * - R3 resistor temperature coefficient
      - The ``res_xhigh_po`` card declares about -2.5e-3 per K, but ngspice 45 keeps it flat, so a reference built on it would look steadier over temperature than it is on silicon.
      - medium
      - SKY130 uses ``res_high_po``, whose positive coefficient ngspice does apply and which partly offsets the reference's PTAT rise.
-     - ``tests/test_resistor.py`` simulates the drawn W 0.69 um L 10 um ``res_high_po`` at -40, 27 and 125 C and checks that its value rises, that its slope is within 25 % of the card's body coefficient, and that its value at 27 C is within 10 % of a hand value from the sheet and head resistance. The ref bench at every corner follows in step 5.
+     - ``tests/test_resistor.py`` simulates the drawn W 0.69 um L 10 um ``res_high_po`` at -40, 27 and 125 C and checks that its value rises, that its slope is within 25 % of the card's body coefficient, and that its value at 27 C is within 10 % of a hand value from the sheet and head resistance. The ref bench runs the reference on ``res_high_po`` at every corner of ``bias_sky130``, where the current reads +51.8 % at ``fast_hot`` and -30.6 % at slow-cold against tt on the extracted cell (R23).
    * - R4 two homes for M8
      - The op-amp drew M8 in a 1:4:12 array while the reference used M8 as its own diode, so the ``bias`` cell signed off alone was not the one inside the op-amp.
      - high
@@ -83,14 +83,14 @@ First review
      - The start-up senses the reference current through a PMOS copy. The binding row ``startup_off`` holds the current left in the start-up path below 1 % of the reference.
      - Step 5, with the startup bench at every corner and a patch that holds the start-up on, which must fail ``startup_off``.
    * - R9 odd counts in a mirror
-     - 1:1 and 1:3 have no mirror-symmetric string in one row, so the plan's own 1:1 load would miss its centroid check by a full unit pitch. ``--fingers 3 --quad`` asks for 1.5 fingers a quarter, and ratios such as 1:0 or 1:x had no defined result.
+     - 1:1 and 1:3 have no mirror-symmetric string in one row, so the Onepair architecture's own 1:1 load would miss its centroid check by a full unit pitch. ``--fingers 3 --quad`` asks for 1.5 fingers a quarter, and ratios such as 1:0 or 1:x had no defined result.
      - medium
      - Every count is doubled when more than one is odd. ``quad`` takes only an even finger count. Zero, negative and non-integer ratio entries are refused with an error that names the rule.
      - ``tests/test_patterns.py`` checks that 1:4 in the ABBA style gives ``BBABB``, that 1:1 gives ``ABBA``, and that 1:3 and 2:3 give a centroid difference of zero computed from the string. ``tests/test_cli.py`` checks that 1:0, 1:x, 1:, -1:4 and ``nokit`` exit with status 2 and leave no file. ``tests/test_pair.py`` and ``tests/test_cli.py`` check that a pair with 3, 1 or 0 fingers is refused with and without ``--quad``, and that ``--fingers 3 --quad`` exits with status 2 and leaves no file.
    * - R10 headroom case
-     - The plan first named SG13G2 at 1.08 V as the tightest headroom. SKY130 at 1.62 V, ss and -40 C is tighter and leaves the tail only 0.09 to 0.13 V.
+     - The Onepair architecture first named SG13G2 at 1.08 V as the tightest headroom. SKY130 at 1.62 V, ss and -40 C is tighter and leaves the tail only 0.09 to 0.13 V.
      - medium
-     - The plan now names that case, gives each input device at least 32 um2 of gate and asks for a tail saturation voltage well under 0.1 V.
+     - The Onepair architecture now names that case, gives each input device at least 32 um2 of gate and asks for a tail saturation voltage well under 0.1 V.
      - Step 10, with the slow-cold crossing of the loop bench on SKY130. S4 below adds the slew edge at the same crossing.
    * - R11 offset budget
      - Only the pair was counted. In a 200-sample SKY130 run the pair alone gave 2.3 mV at 3 sigma and a W 8 L 1 PMOS load raised it to 5.0 mV. A 40-sample estimate also scatters, so a true 5.0 mV reads above 6 mV for about one seed in ten.
@@ -98,7 +98,7 @@ First review
      - The offset equation carries the load and current-factor terms, each load device has at least 16 um2 of gate with L of at least 2 um, and the search keeps a 20 % margin.
      - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.10 to 2.23 mV at 300 samples. The sizing's offset equation gives -1.38 to 4.25 mV (SKY130) and -1.17 to 2.17 mV (SG13G2) on the base points (sizing notes), within 0.5 mV of the 300-sample ends and 0.9 mV of the row's 40.
    * - R12 missing entry point
-     - ``onepair signoff build/opamp_sky130.gds`` had no place in the plan, and no command ran our own checks on a GDS.
+     - ``onepair signoff build/opamp_sky130.gds`` had no place in the Onepair architecture, and no command ran our own checks on a GDS.
      - medium
      - ``onepair signoff GDS`` runs our own checks on that GDS, then ``signoff run`` on the configuration that lists it, and exits with that command's status without reading its output.
      - Step 7, with tests on a missing GDS and on a ``ring_gap`` build, both of which must fail.
@@ -116,7 +116,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification found five more cases. We number them S1 to S5.
+A second reading of the Onepair architecture and the specification found five more cases. We number them S1 to S5.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ A second reading of the plan and the specification found five more cases. We num
 Later findings
 --------------
 
-Six more findings came after the second reading and keep the review's numbering. Every figure in this table is the review's own, from its estimates and its ngspice runs of the plan's circuits. No run of ours made them, and we have not repeated them yet.
+Six more findings came after the second reading and keep the review's numbering. Every figure in this table is the review's own, from its estimates and its ngspice runs of the Onepair architecture's circuits. No run of ours made them, and we have not repeated them yet.
 
 .. list-table::
    :header-rows: 1
@@ -162,17 +162,17 @@ Six more findings came after the second reading and keep the review's numbering.
      - Fix
      - Covered by
    * - R15 wide spacing on Metal1
-     - The plan held the 0.6 um space beside lines wider than 10 um over a run longer than 10 um to Metal2 to Metal5 only. The kit's rule M1.f asks the same of Metal1, so our script would have passed two Metal1 lines 12 um wide and 0.5 um apart over 20 um.
+     - The Onepair architecture held the 0.6 um space beside lines wider than 10 um over a run longer than 10 um to Metal2 to Metal5 only. The kit's rule M1.f asks the same of Metal1, so our script would have passed two Metal1 lines 12 um wide and 0.5 um apart over 20 um.
      - medium
      - The 0.6 um space applies to Metal1 to Metal5.
      - ``tests/test_wide_spacing.py``, case ``metal1_f_past``: two Metal1 lines 10.005 um wide face each other over a 10.005 um run at 0.595 um, and the wide-spacing check fails them under M1.f. The same case beside a narrow line (``metal1_f_narrow_past``) and the cases for Metal2 to Metal5 under Mn.f are in the same test. The kit's own DRC deck does not flag a space between two wide lines, so its side of ``metal1_f_past`` is a listed miss.
    * - R16 SG13G2 gain at short channels
-     - With L bounded at 4 um, as the plan first had it, and a pair of W 10 um, one SG13G2 stage gives 26.5 dB at ss and 125 C (NMOS gm/gds about 24 at L 1 um). The op-amp then misses 60 dB at that corner wherever the search lands inside its bounds.
+     - With L bounded at 4 um, as the Onepair architecture first had it, and a pair of W 10 um, one SG13G2 stage gives 26.5 dB at ss and 125 C (NMOS gm/gds about 24 at L 1 um). The op-amp then misses 60 dB at that corner wherever the search lands inside its bounds.
      - high
      - On SG13G2 the bounds of L1, L3, L5 and L7 reach 10 um and W1 reaches 96 um, so the NMOS devices can run with long channels in weak inversion (about 33 dB a stage at L 4 um, W 40 um and 4 uA). R17 below takes L1 back to 4 um.
      - The sizing note of SG13G2: the equations' gain lies within 0.76 dB of the loop bench at every corner of four points, the base point reading 61.56 against 62.32 dB at slow. The SG13G2 tables reach L 10 um. ``signoff run`` of ``opamp_sg13g2`` judges ``dc_gain`` at every corner (62.32 dB at slow on the schematic).
    * - R17 long input pair eats the phase margin
-     - Found by one reviewer after R16, who ran the plan's topology in ngspice on SG13G2 with an ideal bias, Cc, Rz and load. At the slow corner the gain reaches 60 dB only with L1 of 8 um or more, and there the margin falls from 60 deg (W 40 L 4) to 40 to 43 deg (W 48 L 8) and to -1 to 13 deg (W 96 L 10). Neither GBW = gm1/Cc nor p2 = gm6/CL moves with L1, so the equations rate all three alike.
+     - Found by one reviewer after R16, who ran the Onepair architecture's topology in ngspice on SG13G2 with an ideal bias, Cc, Rz and load. At the slow corner the gain reaches 60 dB only with L1 of 8 um or more, and there the margin falls from 60 deg (W 40 L 4) to 40 to 43 deg (W 48 L 8) and to -1 to 13 deg (W 96 L 10). Neither GBW = gm1/Cc nor p2 = gm6/CL moves with L1, so the equations rate all three alike.
      - high
      - On SG13G2 L1 stays at 4 um or less, the pair's transit phase and gate load enter the equations, and the sink M7 is cascoded. A pair of W 40 L 4 with M7 of W 120 L 4 under a W 120 L 1 cascode gave 65.4 dB at the slow corner and 59 to 61 deg at all five corners.
      - The SG13G2 base point is the review's point (pair W 40 L 4, M7 W 120 L 4 under a W 120 L 1 cascode). Its loop bench reads 62.32 dB at slow and a margin of 64.07 to 76.62 deg at the five corners. The equations count M1's transit phase from the y21 column (-5.7 deg at 10 MHz for this pair) and the share of its gate that loads the output, and hold the margin within 1.8 deg of the bench at every corner (sizing note of SG13G2). A pair of W 20 L 2 is the note's fourth point.
@@ -182,15 +182,15 @@ Six more findings came after the second reading and keep the review's numbering.
      - The device tables gain a drain-voltage axis and are swept at the finger width that the builder draws, and the node voltages are solved at each corner.
      - The tables have 11 to 12 points of VDS from 50 mV, and each device is swept at the finger width that the builder draws for wide devices, with a narrow table of its own for the reference's cascode diode. ``tests/test_sizing_equations.py`` holds I7 and both drains of the pair (``vmirror_v``, ``vstage1_v``) within 5 % of the op bench at tt and slow on SG13G2, where they read within 0.9 % and 0.04 %, and over the eight points of the sizing notes the drains lie within 1.9 mV. Devices drawn in fingers narrower than the widest are still read at the widest finger (study "Hand equations against ngspice").
    * - R19 long M6 loads the first-stage output
-     - M6 of W 96 L 2 puts 1.4 to 1.5 pF of gate on the first-stage output, and with it the loop bench read 41 to 44 deg at every corner. With M6 of W 32 L 0.5 it read 63 to 64 deg. The plan's p2 = gm6/CL gives 42 MHz for both.
+     - M6 of W 96 L 2 puts 1.4 to 1.5 pF of gate on the first-stage output, and with it the loop bench read 41 to 44 deg at every corner. With M6 of W 32 L 0.5 it read 63 to 64 deg. The Onepair architecture's p2 = gm6/CL gives 42 MHz for both.
      - high
      - The second pole is taken as gm6 Cc/(C1 C2 + Cc (C1 + C2)) with M6's gate in C1, the pole at 1/(Rz C1) is counted, and Rz is placed from that second pole.
      - The points with M6 W 96 L 2 in both sizing notes. The loop bench reads a margin of 41.2 to 64.4 deg on SKY130 and 23.1 to 43.9 deg on SG13G2, and the equations lie within 1.9 deg and 1.1 deg of it at every corner. At this point the closed form 1/(Rz C1) put the third pole at half its place, so the equations solve the second stage's cubic exactly, and M6's own transit phase is counted (study "Hand equations against ngspice").
    * - R20 mirror pole of a large load
-     - A PMOS load of W 40 L 4 has 1.16 to 1.25 pF of gate per device at 8 to 12 uA, which puts the mirror pole at 7.1 to 7.8 MHz. On the base point that took the slow-corner UGF from 13.0 to 9.95 MHz and the margin to 51 to 53 deg, while the plan had set aside a fixed 9 to 13 deg for the doublet.
+     - A PMOS load of W 40 L 4 has 1.16 to 1.25 pF of gate per device at 8 to 12 uA, which puts the mirror pole at 7.1 to 7.8 MHz. On the base point that took the slow-corner UGF from 13.0 to 9.95 MHz and the margin to 51 to 53 deg, while the Onepair architecture had set aside a fixed 9 to 13 deg for the doublet.
      - medium
      - The mirror pole and its zero are computed at each corner and enter the UGF and the phase margin.
-     - The points with a load of W 40 L 4 in both sizing notes. The equations compute the mirror pole and M4's transit phase on the mirrored half at each corner, and lie within 1.8 deg (SKY130) and 2.8 deg (SG13G2) of the loop bench's margin and within 6 % of its UGF. Their slew rate misses on SG13G2 at four corners, which the study lists with its likely cause.
+     - The points with a load of W 40 L 4 in both sizing notes. The equations compute the mirror pole and M4's transit phase on the mirrored half at each corner, and lie within 1.8 deg (SKY130) and 2.8 deg (SG13G2) of the loop bench's margin and within 6.11 % (SKY130 at fast) and 6.01 % (SG13G2 at fast_hot) of its UGF. Their slew rate misses on SG13G2 at four corners, which the study lists with its likely cause.
 
 Bias reference findings
 -----------------------
@@ -240,7 +240,7 @@ The review's findings R21 to R26 concern the bias reference, which step 5 built.
 Op-amp budget findings
 ----------------------
 
-R27 and R28 come from the review's schematic run of the plan's SKY130 budget (pair W 32 L 1, load W 8 L 2 in two fingers, M5 of 5 units, M6 W 64 L 0.5, Cc 1.6 pF, the reference of R21 to R26) at the five corners. The figures are the review's own, and no run of ours has repeated them yet.
+R27 and R28 come from the review's schematic run of the Onepair architecture's SKY130 budget (pair W 32 L 1, load W 8 L 2 in two fingers, M5 of 5 units, M6 W 64 L 0.5, Cc 1.6 pF, the reference of R21 to R26) at the five corners. The figures are the review's own, and no run of ours has repeated them yet.
 
 .. list-table::
    :header-rows: 1
