@@ -71,12 +71,12 @@ First review
      - With Cc open the loop crosses 0 dB near 100 MHz at -208 deg of continuous phase. Wrapped, that reads +152 deg and 332 deg of margin, so the ``cc_open`` fault and a truly unstable op-amp would both pass.
      - high
      - The loop bench reads the continuous phase (``cph``), checks the phase at 10 Hz and fails its measure when the loop gain crosses 0 dB more than once.
-     - The loop bench (``benches/loop.sp``) reads the loop gain by Middlebrook's double injection, takes the continuous phase, quits with status 1 when the phase at 10 Hz is more than 5 deg from zero and when the loop gain does not cross 0 dB exactly once. ``tests/test_opamp_loop.py`` runs the base points without Cc at tt, which read -30.4 deg at 59.7 MHz (SKY130) and -49.6 deg at 64.1 MHz (SG13G2), and compares the SKY130 base point at tt with a hand model of its poles and zeros (dominant pole, second pole, the pole of Rz and C1, the zero, the load mirror's pole and zero), 14.73 MHz and 71.5 deg against the bench's 14.67 MHz and 71.4 deg. A case whose loop gain crosses 0 dB three times, and one with positive feedback, make the bench quit with status 1. The figures are those of the study "Loop gain of the op-amp". The ``cc_open`` fault on the layout follows in step 7.
+     - The loop bench (``benches/loop.sp``) reads the loop gain by Middlebrook's double injection, takes the continuous phase, quits with status 1 when the phase at 10 Hz is more than 5 deg from zero and when the loop gain does not cross 0 dB exactly once. ``tests/test_opamp_loop.py`` runs the base points without Cc at tt, which read -30.4 deg at 59.7 MHz (SKY130) and -49.7 deg at 64.2 MHz (SG13G2), and compares the SKY130 base point at tt with a pole-zero model that the test computes from one operating point (dominant pole, second pole, the pole of Rz and C1, the zero, the load mirror's pole and zero), 14.73 MHz and 71.5 deg against the bench's 14.67 MHz and 71.4 deg. A case whose loop gain crosses 0 dB three times, and one with positive feedback, make the bench quit with status 1. The figures are those of the study "Loop gain of the op-amp", run at commit 34130e5. The ``cc_open`` fault on the layout follows in step 7.
    * - R7 tail fault that cannot fail
      - Halving the W of a shared 1:4:12 mirror scaled M5, M7 and M8 together, and the UGF only moved from 17.8 to 18.0 MHz. The supply-current row has only a maximum and a smaller tail draws less, so that row can never catch the fault.
      - high
      - The patch halves M5's W alone in the shared parameters, so schematic and layout change together and LVS still passes, and the fault is held to the ``ugf`` row. The sizing prints the faulted UGF at every corner.
-     - The fault ``tail_half_width`` (``tests/faults/tail_half_width.patch``, M5 of two of M8's units instead of four) is in ``opamp_sky130`` and ``opamp_sg13g2`` and must fail ``ugf/schematic`` until the layout exists. On the schematics the faulted UGF reads 8.02 and 5.97 MHz at tt and slow on SKY130 (clean 14.67 and 11.13 MHz) and 8.73 and 6.59 MHz on SG13G2 (clean 14.33 and 10.81 MHz), and stays above 10 MHz at fast and fast_hot on both kits (study "Loop gain of the op-amp"). The sizing will print the faulted UGF of its chosen row in step 6.
+     - The fault ``tail_half_width`` (``tests/faults/tail_half_width.patch``, M5 of two of M8's units instead of four) is in ``opamp_sky130`` and ``opamp_sg13g2`` and must fail ``spec:ugf/schematic`` until the layout exists. ``signoff run CONFIG --only faults`` catches it in both configurations, at 5.97 MHz (SKY130) and 6.59 MHz (SG13G2) at slow. On the schematics the faulted UGF reads 8.02 and 5.97 MHz at tt and slow on SKY130 (clean 14.67 and 11.13 MHz) and 8.73 and 6.59 MHz on SG13G2 (clean 14.33 and 10.80 MHz), and stays above 10 MHz at fast and fast_hot on both kits (study "Loop gain of the op-amp", run at commit 34130e5). The sizing will print the faulted UGF of its chosen row in step 6.
    * - R8 start-up that never lets go
      - On SG13G2 the running gate voltage of the reference's NMOS diode is 0.11 V at ff and 125 C, so a start-up that senses that node cannot turn off. The ``starts`` row still passes, because the final current includes the injected one.
      - medium
@@ -96,7 +96,7 @@ First review
      - Only the pair was counted. In a 200-sample SKY130 run the pair alone gave 2.3 mV at 3 sigma and a W 8 L 1 PMOS load raised it to 5.0 mV. A 40-sample estimate also scatters, so a true 5.0 mV reads above 6 mV for about one seed in ten.
      - medium
      - The offset equation carries the load and current-factor terms, each load device has at least 16 um2 of gate with L of at least 2 um, and the search keeps a 20 % margin.
-     - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.10 to 2.23 mV at 300 samples. The sizing's offset equation gives -1.38 to 4.25 mV (SKY130) and -1.17 to 2.17 mV (SG13G2) on the base points (sizing notes), within 0.5 mV of the 300-sample ends and 0.9 mV of the row's 40.
+     - The study "Offset of the op-amp under mismatch" ran ``signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300`` on the SKY130 base point. It reads a mean of 1.63 mV and one sigma of 1.04 mV, so -1.49 to 4.75 mV at three sigma, against 1.50 mV and 1.21 mV (-2.12 to 5.13 mV) in the row's 40 samples, whose set is the highest of seven disjoint sets of 40 within the 300. SG13G2 reads -1.13 to 2.20 mV at 300 samples, and the study's runs were made at commit 34130e5. The sizing's offset equation gives -1.38 to 4.25 mV (SKY130) and -1.17 to 2.17 mV (SG13G2) on the base points (sizing notes "Hand equations against ngspice on SKY130" and "Hand equations against ngspice on SG13G2", sections Point: base). That is within 0.04 mV of the 300-sample ends on SG13G2, while on SKY130 the equation's upper end lies 0.50 mV under the 300 samples and 0.88 mV under the row's 40.
    * - R12 missing entry point
      - ``onepair signoff build/opamp_sky130.gds`` had no place in the plan, and no command ran our own checks on a GDS.
      - medium
@@ -255,7 +255,7 @@ R27 and R28 come from the review's schematic run of the plan's SKY130 budget (pa
      - 40 mismatch samples at tt gave a mean of 1.20 mV and one sigma of 2.05 mV, so the mean plus three sigma is 7.3 mV against 6 mV. The pair alone gives about 0.9 mV of sigma at 32 um2, and the 1.2 mV mean comes from M6's current density not matching M4's.
      - high
      - The offset equation carries the systematic term and judges the mean plus three sigma, the load grows in L rather than W, and the search keeps 20 % margin on that sum.
-     - Step 6, with the sizing's offset row against a 300-sample ``signoff sim`` of the chosen point, and steps 7 and 8, with the offset row of ``opamp_sky130`` and ``opamp_sg13g2``. The base points, with a SKY130 load of W 16 L 3 (48 um2), read -2.12 to 5.13 mV (SKY130) and -1.26 to 2.37 mV (SG13G2) at three sigma on the schematic in the row's 40 samples, and -1.49 to 4.75 mV on SKY130 over 300 samples (study "Offset of the op-amp under mismatch").
+     - Step 6, with the sizing's offset row against a 300-sample ``signoff sim`` of the chosen point, and steps 7 and 8, with the offset row of ``opamp_sky130`` and ``opamp_sg13g2``. The base points, with a SKY130 load of W 16 L 3 (48 um2), read -2.12 to 5.13 mV (SKY130) and -1.26 to 2.37 mV (SG13G2) at three sigma on the schematic in the row's 40 samples, and -1.49 to 4.75 mV (SKY130) and -1.13 to 2.20 mV (SG13G2) over 300 samples (study "Offset of the op-amp under mismatch", runs at commit 34130e5).
    * - R28 PSRR at slow-cold
      - PSRR at 10 kHz read 49.2 dB at ss, 1.62 V and -40 C with M5 of 5 units, 51.2 dB with 4 and 47.3 dB with 6. At the CI corners it was 50.7 dB or more.
      - medium
@@ -302,11 +302,14 @@ The S3 and S4 figures come from the two studies "Start-up of the bare reference 
    OMP_NUM_THREADS=1 ngspice -b doc/studies/bias_ramp_start.sp
    OMP_NUM_THREADS=1 ngspice -b doc/studies/pair_cold_headroom.sp
 
-The op-amp's sign-off figures under R22, R26, R27 and R28 come from ``signoff run signoff/opamp_sky130.toml`` and ``signoff run signoff/opamp_sg13g2.toml`` at commit b49a7f1, and the .ci/run at a35ad48 printed the same. The 45.4 mV of R26 at a density of 29.2 comes from ``signoff run signoff/opamp_sg13g2.toml`` at commit add21a2 with the configuration's layout set to "" in the working tree, before the density was changed. The op-amp figures under R6, R7, R11, R14 and S4 come from the studies "Loop gain of the op-amp", "Offset of the op-amp under mismatch" and "Falling slew edge at slow and cold", each of which names its commit and command, and from the tests named in the table.
+The op-amp's sign-off figures under R22, R26 and R28 come from ``signoff run signoff/opamp_sky130.toml`` and ``signoff run signoff/opamp_sg13g2.toml`` at commit b49a7f1, and the .ci/run at a35ad48 printed the same. The 45.4 mV of R26 at a density of 29.2 comes from ``signoff run signoff/opamp_sg13g2.toml`` at commit add21a2 with the configuration's layout set to "" in the working tree, before the density was changed. The op-amp figures under R6, R7, R11, R14, R27 and S4 come from the studies "Loop gain of the op-amp", "Offset of the op-amp under mismatch" and "Falling slew edge at slow and cold", each of which names its commit and command, and from the tests named in the table. The first two studies were run at commit 34130e5, and the third at c08d362.
 
 .. code-block:: sh
 
    signoff sim signoff/opamp_sky130.toml offset --schematic --samples 300
+   signoff sim signoff/opamp_sg13g2.toml offset --schematic --samples 300
+   signoff run signoff/opamp_sky130.toml --only faults
+   signoff run signoff/opamp_sg13g2.toml --only faults
    PYTHONPATH=. .venv/bin/python doc/studies/slew_cold_edge/study.py
 
 The bias figures under R21 to R26 come from ``.ci/run`` on a fresh clone of commit cfe3bc9 (the two ``signoff run`` lines that its ``make test`` makes through ``scripts/signoff-gate``), and from the tables that the two scripts wrote at commits 7924189 and ed1efc7. The study "Corner spread of the bias reference" names its own run.
