@@ -56,7 +56,7 @@ First review
      - The ``res_xhigh_po`` card declares about -2.5e-3 per K, but ngspice 45 keeps it flat, so a reference built on it would look steadier over temperature than it is on silicon.
      - medium
      - SKY130 uses ``res_high_po``, whose positive coefficient ngspice does apply and which partly offsets the reference's PTAT rise.
-     - ``tests/test_resistor.py`` simulates the drawn W 0.69 um L 10 um ``res_high_po`` at -40, 27 and 125 C and checks that its value rises, that its slope is within 25 % of the card's body coefficient, and that its value at 27 C is within 10 % of a hand value from the sheet and head resistance. The ref bench runs the reference on ``res_high_po`` at every corner of ``bias_sky130``, where the current reads +51.8 % at ``fast_hot`` and -30.6 % at slow-cold against tt on the extracted cell (R23).
+     - ``tests/test_resistor.py`` simulates the drawn W 0.69 um L 10 um ``res_high_po`` at -40, 27 and 125 C and checks that its value rises, that its slope is within 25 % of the card's body coefficient, and that its value at 27 C is within 10 % of a hand value from the sheet and head resistance. The ref bench runs the reference on ``res_high_po`` at every corner of ``bias_sky130``, where the extracted cell's current reads +51.8 % at ``fast_hot`` and -30.6 % at slow-cold against its design current (R23).
    * - R4 two homes for M8
      - The op-amp drew M8 in a 1:4:12 array while the reference used M8 as its own diode, so the ``bias`` cell signed off alone was not the one inside the op-amp.
      - high
@@ -81,7 +81,7 @@ First review
      - On SG13G2 the running gate voltage of the reference's NMOS diode is 0.11 V at ff and 125 C, so a start-up that senses that node cannot turn off. The ``starts`` row still passes, because the final current includes the injected one.
      - medium
      - The start-up senses the reference current through a PMOS copy. The binding row ``startup_off`` holds the current left in the start-up path below 1 % of the reference.
-     - Step 5, with the startup bench at every corner and a patch that holds the start-up on, which must fail ``startup_off``.
+     - The binding row ``startup_off`` holds the startup bench's ``i_off_pct`` at every corner of ``bias_sky130`` and ``bias_sg13g2`` on the extracted cells. The fault ``startup_held_on`` (``tests/faults/startup_held_on.patch``) deletes the sense mirror from the shared parts, so nothing pulls the start-up device's gate down and the weak pull-up holds the device on. It is in both configurations and must fail ``spec:startup_off``, and it does, at 62.3 to 74.5 % on SKY130 and 67.8 to 83.0 % on SG13G2 over the five corners. ``tests/test_bias_bench.py`` shows the same on the SKY130 schematic at tt.
    * - R9 odd counts in a mirror
      - 1:1 and 1:3 have no mirror-symmetric string in one row, so the Onepair architecture's own 1:1 load would miss its centroid check by a full unit pitch. ``--fingers 3 --quad`` asks for 1.5 fingers a quarter, and ratios such as 1:0 or 1:x had no defined result.
      - medium
@@ -313,6 +313,8 @@ The op-amp's sign-off figures under R22, R26 and R28 come from ``signoff run sig
    PYTHONPATH=. .venv/bin/python doc/studies/slew_cold_edge/study.py
 
 The bias figures under R21 to R26 come from ``.ci/run`` on a fresh clone of commit cfe3bc9 (the two ``signoff run`` lines that its ``make test`` makes through ``scripts/signoff-gate``), and from the tables that the two scripts wrote at commits 7924189 and ed1efc7. The study "Corner spread of the bias reference" names its own run.
+
+The figures of the fault ``startup_held_on`` under R8, and the corner figures under R3, come from ``signoff run signoff/bias_sky130.toml -j 2`` and ``signoff run signoff/bias_sg13g2.toml -j 2`` at commit aca0174.
 
 The R30 figures come from ``pytest -s tests/test_bias.py -k between_table_points`` at commit d06e94f, and the review's four currents from the same route run once at that commit. The figures under R29 and of the mismatch rows come from ``signoff run signoff/bias_sky130.toml`` and ``signoff run signoff/bias_sg13g2.toml`` at commit 65fd48f, and those of the mirror's mismatch rows in the pending list from ``signoff run`` of ``prims_sky130`` and ``prims_sg13g2`` at the same commit.
 

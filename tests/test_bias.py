@@ -271,7 +271,7 @@ def test_table_length_gives_the_wanted_current(kit, tmp_path):
     assert abs(figures["iref_dev_pct"]) < 2
     assert figures["iref_ua"] == pytest.approx(4, rel=0.02)
 
-    # The current through R is V over R, by the table's value and by hand from the card.
+    # The current through R is V over R, by the table's value and by the card's sheet and head values.
     r_table = table_resistance(kit, reference)
     r_hand = sum(hand_resistance(kit, part) for part in reference.parts if part.kind == "resistor")
     assert r_table == pytest.approx(r_hand, rel=0.05)
@@ -281,7 +281,7 @@ def test_table_length_gives_the_wanted_current(kit, tmp_path):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_extracted_resistor_against_the_table(kit):
-    """Magic's resistor lengths in the extracted cell give, by hand, the table's R at the built length (R21)."""
+    """Magic's resistor lengths in the extracted cell give, through the card's sheet and head values, the table's R at the built length (R21)."""
     kit = Kit(kit)
     reference = Bias(kit, 4)
     folder = os.path.join(ROOT, "build", "test_bias_extract", kit.short_name)

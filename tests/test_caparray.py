@@ -191,7 +191,7 @@ def test_missing_or_garbled_simulation_output_fails(output):
 
 
 def test_array_against_hand_figure(sky130, tmp_path):
-    """Both top plates of 4:4 at 100 fF, from an AC run of the schematic, against the card by hand."""
+    """Both top plates of 4:4 at 100 fF, from an AC run of the schematic, against the card's closed form."""
     library = sky130_library()
 
     array = CapArray(sky130, 100, "4:4")

@@ -55,7 +55,7 @@ def failed(result, message):
     assert not any(name in figures for name in FIGURES), stdout
 
 
-# ideal op-amp of the case netlist, and its loop gain by hand
+# ideal op-amp of the case netlist, and its loop gain in closed form
 
 IDEAL = {"a0": 1e4, "pole_hz": 1e3, "peak_hz": 100e6, "q": 0.5, "rout": 10e3, "cin": 0.5e-12, "offset": 0}
 
@@ -111,7 +111,7 @@ def test_ideal_loop_reads_its_transfer_function(tmp_path):
 
 def test_gbw_reads_100khz_between_sweep_points(tmp_path):
     """With its pole at 30 kHz the ideal loop bends at 100 kHz, so a point read at 10^4.99 or 10^5.01 Hz,
-    or a gain read at 10 kHz or 1 MHz, would miss the hand value by far more than the 0.1 % allowed."""
+    or a gain read at 10 kHz or 1 MHz, would miss the closed-form value by far more than the 0.1 % allowed."""
     case = dict(IDEAL, pole_hz=30e3, a0=300)
     status, figures, stdout, stderr = loop_bench("sky130", ideal_case(pole_hz=30e3, a0=300), tmp_path / "bend")
     assert status == 0, stdout + stderr
@@ -251,7 +251,7 @@ def test_cc_removed_reads_a_negative_margin(tmp_path, base_loop, kit_name):
     assert figures["ugf_mhz"] > 2 * base_loop[kit_name]["ugf_mhz"]
 
 
-# hand model of the SKY130 base point at tt (R6)
+# pole-zero model of the SKY130 base point at tt (R6)
 
 MODELS = {"nmos": "msky130_fd_pr__nfet_01v8", "pmos": "msky130_fd_pr__pfet_01v8"}
 
@@ -280,7 +280,7 @@ def operating_point(amplifier, folder):
     folder.mkdir()
     (folder / "models.spice").write_text(spice.header(amplifier.kit))
     (folder / "opamp.spice").write_text(netlist.opamp(amplifier))
-    deck = ["Op-amp operating point for the hand model of the loop", ".include models.spice", ".include opamp.spice",
+    deck = ["Op-amp operating point for the pole-zero model of the loop", ".include models.spice", ".include opamp.spice",
             "Vdd vdd 0 {vdd}", "Vin inp 0 {vdd/2}", "Xdut inp out out vdd 0 opamp", "CL out 0 2p",
             ".control", "set num_threads=1", "op", *device_lines(amplifier), ".endc", ".end"]
     (folder / "op.sp").write_text("\n".join(deck) + "\n")
@@ -292,7 +292,7 @@ def operating_point(amplifier, folder):
     return values
 
 
-def hand_model(values, rz):
+def pole_zero_model(values, rz):
     """Poles and zeros in rad/s, and the UGF in MHz and the phase margin in deg that they give."""
     v = values
     a0 = v["gm2"] / (v["gds2"] + v["gds4"]) * v["gm6"] / (v["gds6"] + v["gds7"])
@@ -324,9 +324,9 @@ def hand_model(values, rz):
             **{f"{name}_mhz": value / (2 * math.pi * 1e6) for name, value in roots.items()}}
 
 
-def test_hand_model_of_the_sky130_base_point(tmp_path, base_loop):
+def test_pole_zero_model_of_the_sky130_base_point(tmp_path, base_loop):
     amplifier = base_point("sky130")
-    model = hand_model(operating_point(amplifier, tmp_path / "op"), amplifier.rz_ohm)
+    model = pole_zero_model(operating_point(amplifier, tmp_path / "op"), amplifier.rz_ohm)
     bench = base_loop["sky130"]
     print("rz_ohm", round(amplifier.rz_ohm, 1), {name: round(value, 4) for name, value in model.items()}, bench)
     assert model["z_rz_mhz"] < 0

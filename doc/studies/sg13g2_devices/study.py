@@ -547,15 +547,15 @@ def cross_checks(rows):
         cell = device.cell("own")
         size = f"{kind} {device.label()}"
 
-        # junctions and outline by hand, nmos only
+        # junctions and outline in closed form, nmos only
         if kind == "nmos":
             for name, (value, working) in hand_junctions(round(w * 1000), fingers).items():
                 unit = "um²" if name.startswith("a") else "um"
                 checks.append(agreement(f"{name.upper()} ({unit}), {size}", row["geometry"][name], value,
-                                        f"by hand, {working}", GEOMETRY_LIMIT))
+                                        f"in closed form, {working}", GEOMETRY_LIMIT))
             for name, drawn, (value, working) in zip(("width", "height"), row["outline"],
                                                      hand_outline(round(w * 1000), round(l * 1000), fingers)):
-                checks.append(agreement(f"Outline {name} (um), {size}", drawn, value, f"by hand, {working}",
+                checks.append(agreement(f"Outline {name} (um), {size}", drawn, value, f"in closed form, {working}",
                                         GEOMETRY_LIMIT))
 
         # ID, Cgg and Cdd by a second simulation, and Cgg under Cox W L
@@ -584,9 +584,9 @@ def cross_checks(rows):
     working = f"{area:g} × {w:g} × {l:g} + {perimeter:g} × 2 × ({w:g} + {l:g})"
     card = Kit(KIT).mim_capacitance(round(w * 1000), round(l * 1000))
     checks.append(agreement(f"cmim card C (fF), {device.label()}", card, hand,
-                            f"by hand from the card's CJ and CJSW, {working}", GEOMETRY_LIMIT, digits=5))
+                            f"in closed form from the card's CJ and CJSW, {working}", GEOMETRY_LIMIT, digits=5))
     checks.append(agreement(f"cmim C (fF), {device.label()}, own", row["c_ff"], hand,
-                            f"by hand from the card's CJ and CJSW, {working}", SIMULATION_LIMIT, digits=5))
+                            f"in closed form from the card's CJ and CJSW, {working}", SIMULATION_LIMIT, digits=5))
     return checks
 
 

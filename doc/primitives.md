@@ -72,7 +72,7 @@ The offset bench (`benches/pair.sp`) draws a 16 uA tail from the common source, 
 a high-gain loop until both drains carry the same current. `vos_mv` is the second gate's voltage
 above the first. As a check of its sense, the schematic with one finger of device B deleted gave
 +13.5 mV at tt (`signoff sim signoff/prims_sky130.toml pair --corner tt --schematic --samples 0`
-at commit 9b12020, on a copy of the built schematic with `XB4` removed). By hand the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
+at commit 9b12020, on a copy of the built schematic with `XB4` removed). In closed form the 4:3 width step needs n UT ln(4/3) = 9.7 mV in weak
 inversion (n = 1.3) and more in moderate inversion, where this pair works.
 
 ## Capacitor array
@@ -123,7 +123,7 @@ a ptap ring, and its pins are p and n on the heads and b on the ring.
 
 The kit test simulates the README's W 0.69 um L 10 um resistor at tt. The card's sheet resistance
 of 325 ohm/sq over 14.49 squares and one head of 345.8 ohm/sq over 1 um by W + 0.156 um give
-5118.9 ohm by hand, and ngspice gives 5235.4 ohm at 27 C (2.3 % above), 5097.8 ohm at -40 C
+5118.9 ohm in closed form, and ngspice gives 5235.4 ohm at 27 C (2.3 % above), 5097.8 ohm at -40 C
 and 5532.1 ohm at 125 C (`pytest -s -k value_over_temperature tests/test_resistor.py` at commit
 6e3c320). We use this resistor and not `res_xhigh_po`, because ngspice 45 keeps
 the latter flat over temperature although its card declares a negative coefficient.
@@ -134,7 +134,7 @@ The centroid check extracts every MOS finger of a built GDS with KLayout, groups
 devices by gate and drain net, and compares the area-weighted gate centroids of every two devices
 of the same type and finger size that share a source. It fails when they differ by more than one
 grid step (5 nm) in x or y. On `mirror_three` (ABAB, 1:4:12, unit string `CCBCCCBCACCBCCCBC`) it
-reports `out1` 0.6700 um right of `in` (`make check` in `.ci/run` at commit 9b12020). By hand, B's units sit at 8.5 unit pitches and A's at 8.0
+reports `out1` 0.6700 um right of `in` (`make check` in `.ci/run` at commit 9b12020). From the unit string, B's units sit at 8.5 unit pitches and A's at 8.0
 from the left, and the pitch is 1.34 um (a 1.07 um island plus difftap.3), so the offset is
 0.5 x 1.34 = 0.67 um. ABAB asks for plain interdigitation, so this failure is expected, and
 `make check` requires it.
@@ -189,8 +189,8 @@ of three or more groups the dummy rows stand as far from the units as the column
 the first gate. Without that bound 36 of 40 SG13G2 mismatch samples settled on a second solution with
 the tail at 53 uA, and the bound changes nothing at SKY130 (the offsets were the same to 0.01 mV).
 
-The kit test compares two devices with the cards by hand. A `cap_cmim` of 7 by 7 um gives 74.620
-fF by hand and in ngspice. An `rppd` of W 0.5 um and L 10 um gives 5278.3 ohm by hand (260 ohm/sq
+The kit test compares two devices with closed-form values from the cards. A `cap_cmim` of 7 by 7 um gives 74.620
+fF in closed form and in ngspice. An `rppd` of W 0.5 um and L 10 um gives 5278.3 ohm in closed form (260 ohm/sq
 over W + 6 nm, and 35 ohm um at each head) and 5218.1 ohm in ngspice, 1.1 % lower (`pytest -s
 tests/test_sg13g2.py -k "against_ngspice or against_hand"` at commit 23a4e5b).
 
@@ -280,6 +280,6 @@ Activ and `router_spacing` by TM1.b on `caparray`).
 | mirror_ratio_mismatch (%, 40 samples at tt, 3 sigma) | -9.18 to 9.49 | | | -1 to 1 (stretch) |
 
 Each plate of the capacitor array measures 423.05 fF at tt, 462.68 fF at slow and 383.50 fF at
-fast. By hand four 8.11 um units give 399.8 fF, so the extracted wiring adds 23.3 fF to each
+fast. From the card, four 8.11 um units give 399.8 fF, so the extracted wiring adds 23.3 fF to each
 plate. The pair's 40 samples give a mean of 0.08 mV and a standard deviation of 1.19 mV, and the
 mirror's spread is 3.1 % at one sigma, a little wider than on SKY130 with the same gate area.

@@ -34,7 +34,7 @@ The bench was checked against an ideal op-amp (`tests/cases/opamp_loop/ideal.spi
 
 ## Pole-zero model at the SKY130 base point
 
-The test `test_hand_model_of_the_sky130_base_point` computes a model of the loop from the poles and zeros that the sizing equations name (the Onepair architecture, section Sizing), at the SKY130 base point (`cells/opamp_base_sky130.toml`) at tt on the schematic:
+The test `test_pole_zero_model_of_the_sky130_base_point` computes a model of the loop from the poles and zeros that the sizing equations name (the Onepair architecture, section Sizing), at the SKY130 base point (`cells/opamp_base_sky130.toml`) at tt on the schematic:
 
 A(s) = A0 (1 + s/z_mirror)(1 - s/z_rz) / ((1 + s/p1)(1 + s/p2)(1 + s/p_rz)(1 + s/p_mirror))
 
@@ -59,7 +59,7 @@ The zero of Rz lands on p2, as Rz is placed to do. At the crossing the load mirr
 | UGF | 14.727 MHz | 14.671 MHz | 10 % |
 | phase margin | 71.48 deg | 71.36 deg | 5 deg |
 
-The model is within 0.4 % and 0.12 deg of the bench, so the test `test_hand_model_of_the_sky130_base_point` holds it to the bench as a plain pass. The pair's transit phase, which the sizing also counts, is left out of this model, and the agreement leaves little room for it at this point. Only this one point was compared. The SG13G2 base point was not run against such a model.
+The model is within 0.4 % and 0.12 deg of the bench, so the test `test_pole_zero_model_of_the_sky130_base_point` holds it to the bench as a plain pass. The pair's transit phase, which the sizing also counts, is left out of this model, and the agreement leaves little room for it at this point. Only this one point was compared. The SG13G2 base point was not run against such a model.
 
 ## Cc removed
 
@@ -109,7 +109,7 @@ make all
 PYTHONPATH=. .venv/bin/python -m pytest -q -s tests/test_opamp_loop.py -k "ideal_loop or hand_model or cc_removed or base_point"
 ```
 
-These runs read the SKY130 base point at 14.6708 MHz and 71.3596 deg, against 14.671 MHz and 71.362 deg from `signoff sim`. The two differ in the fourth digit because signoff writes its own model header.
+At that commit the pole-zero test was named `test_hand_model_of_the_sky130_base_point`, which the `hand_model` of the filter selects; it now reads `pole_zero_model`. These runs read the SKY130 base point at 14.6708 MHz and 71.3596 deg, against 14.671 MHz and 71.362 deg from `signoff sim`. The two differ in the fourth digit because signoff writes its own model header.
 
 The clean columns of the fault table come from the worktree, and the faulted columns from a copy of the same commit with the patch applied. The copy links the worktree's `.venv` and takes its device tables, and `make -o .venv/bin/onepair` keeps make from rebuilding that `.venv` through the link, because the copy's files are newer than it.
 
