@@ -10,12 +10,12 @@ ONEPAIR := PYTHONPATH=$(CURDIR) $(BIN)/python -m onepair
 
 CELLS := build/mirror.gds build/pair.gds build/caparray.gds build/mirror_load.gds build/mirror_min.gds \
 	build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds build/resistor.gds \
-	build/resistor_narrow.gds build/bias.gds
+	build/resistor_narrow.gds build/bias.gds build/caparray_80.gds
 
 SG13G2_CELLS := build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/caparray.gds build/sg13g2/caparray_three.gds \
 	build/sg13g2/mirror_load.gds build/sg13g2/resistor.gds build/sg13g2/nmos.gds build/sg13g2/pmos.gds \
 	build/sg13g2/nmos_min.gds build/sg13g2/pmos_min.gds build/sg13g2/nmos_pcell.gds build/sg13g2/pmos_pcell.gds \
-	build/sg13g2/cmim.gds build/sg13g2/cmim_pcell.gds build/sg13g2/bias.gds
+	build/sg13g2/cmim.gds build/sg13g2/cmim_pcell.gds build/sg13g2/bias.gds build/sg13g2/caparray_150.gds
 
 # the op-amp's schematics, whose layout is not drawn yet
 SCHEMATICS := build/opamp.spice build/sg13g2/opamp.spice
@@ -67,6 +67,10 @@ build/pair.gds: $(BIN)/onepair $(SOURCES) build/.folder
 build/caparray.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) caparray --kit sky130 --unit 100 --groups 4:4 -o build/caparray.gds
 
+# a unit whose nearest square on the 5 nm grid has a side of an odd number of steps
+build/caparray_80.gds: $(BIN)/onepair $(SOURCES) build/.folder
+	$(ONEPAIR) caparray --kit sky130 --unit 80 --groups 2:2 --dummies 1 -o $@
+
 # more sizes and forms of the mirror, held to drc, lvs and pex only
 build/mirror_load.gds: $(BIN)/onepair $(SOURCES) build/.folder
 	$(ONEPAIR) mirror --kit sky130 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
@@ -113,6 +117,10 @@ build/sg13g2/caparray.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 
 build/sg13g2/caparray_three.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 	$(ONEPAIR) caparray --kit ihp-sg13g2 --unit 50 --groups 2:4:2 -o $@
+
+# a unit whose nearest square on the 5 nm grid has a side of an odd number of steps
+build/sg13g2/caparray_150.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
+	$(ONEPAIR) caparray --kit ihp-sg13g2 --unit 150 --groups 2:2 --dummies 1 -o $@
 
 build/sg13g2/mirror_load.gds: $(BIN)/onepair $(SOURCES) build/sg13g2/.folder
 	$(ONEPAIR) mirror --kit ihp-sg13g2 --device pmos --ratio 1:1 --w 4 --l 2 --pattern ABBA --dummies 1 -o $@
@@ -161,8 +169,8 @@ pytest: all
 # Centroid and ring checks on every cell with transistors or a guard ring. A single
 # device has no matched pair, so it gets the ring check alone. ABAB is plain
 # interdigitation, whose centroids lie apart by design, so the centroid check must
-# fail on mirror_three (status 1). The capacitor array has neither. On SG13G2 every
-# cell also gets the latch-up (LU.b) and wide-metal spacing checks.
+# fail on mirror_three (status 1). The capacitor array has neither. Every cell gets
+# the grid check, and on SG13G2 also the latch-up (LU.b) and wide-metal spacing checks.
 check: check-sky130 check-sg13g2 lvs-sg13g2
 
 check-sky130: sky130
@@ -170,13 +178,14 @@ check-sky130: sky130
 	$(ONEPAIR) check --kit sky130 --only ring build/mirror_three.gds build/nmos_multifinger.gds build/pmos_multifinger.gds \
 		build/resistor.gds build/resistor_narrow.gds
 	status=0; $(ONEPAIR) check --kit sky130 --only centroid build/mirror_three.gds || status=$$?; test $$status -eq 1
+	$(ONEPAIR) check --kit sky130 --only grid $(CELLS)
 
 check-sg13g2: sg13g2
 	$(ONEPAIR) check --kit ihp-sg13g2 build/sg13g2/mirror.gds build/sg13g2/pair.gds build/sg13g2/mirror_load.gds \
 		build/sg13g2/bias.gds
 	$(ONEPAIR) check --kit ihp-sg13g2 --only ring build/sg13g2/resistor.gds build/sg13g2/nmos.gds build/sg13g2/pmos.gds \
 		build/sg13g2/nmos_min.gds build/sg13g2/pmos_min.gds build/sg13g2/nmos_pcell.gds build/sg13g2/pmos_pcell.gds
-	$(ONEPAIR) check --kit ihp-sg13g2 --only latchup --only wide_spacing $(SG13G2_CELLS)
+	$(ONEPAIR) check --kit ihp-sg13g2 --only latchup --only wide_spacing --only grid $(SG13G2_CELLS)
 
 # The kit's own KLayout LVS (run_lvs.py in deep mode) on every SG13G2 cell, beside the
 # Magic and Netgen LVS of signoff

@@ -3,10 +3,10 @@ import random
 import klayout.db as db
 import pytest
 
-from onepair.checks import CheckError, latchup, wide_spacing
+from onepair.checks import CheckError, grid, latchup, wide_spacing
 from onepair.checks.__main__ import main as check_command
 
-CHECKS = [("latchup", latchup), ("wide_spacing", wide_spacing)]
+CHECKS = [("grid", grid), ("latchup", latchup), ("wide_spacing", wide_spacing)]
 
 
 @pytest.fixture

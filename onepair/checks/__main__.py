@@ -4,10 +4,11 @@ import argparse
 import sys
 
 from ..kits import Kit, KitError
-from . import CheckError, centroid, latchup, ring, wide_spacing
+from . import CheckError, centroid, grid, latchup, ring, wide_spacing
 
 CHECKS = {
     "centroid": centroid.run,
+    "grid": grid.run,
     "latchup": latchup.run,
     "ring": ring.run,
     "wide_spacing": wide_spacing.run,
@@ -23,7 +24,7 @@ class Parser(argparse.ArgumentParser):
 
 
 def main(argv=None):
-    parser = Parser(prog="onepair check", description="Finger-centroid, guard-ring, latch-up and wide-metal spacing checks on built cells.")
+    parser = Parser(prog="onepair check", description="Finger-centroid, guard-ring, latch-up, wide-metal spacing and manufacturing-grid checks on built cells.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--top", help="top cell (default: the only one)")
     parser.add_argument("--only", choices=sorted(CHECKS), action="append", help=f"run this check (may repeat); without it, {' and '.join(DEFAULT)} run")
