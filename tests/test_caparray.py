@@ -4,7 +4,8 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
-from onepair import CapArray, netlist
+from onepair import CapArray, Kit, netlist
+from onepair.checks import grid
 from onepair.primitives.patterns import PatternError
 
 from conftest import echoed, flat_region, ngspice, pin_metals, sky130_library
@@ -103,16 +104,19 @@ def test_bad_dummies_are_refused(sky130, dummies):
 
 # unit size
 
-@pytest.mark.parametrize("unit", [5, 100, 500])
-def test_unit_is_met_on_the_grid(sky130, unit):
-    array = CapArray(sky130, unit, "4:4")
+@pytest.mark.parametrize("name", ["sky130", "ihp-sg13g2"])
+@pytest.mark.parametrize("unit", [5, 80, 100, 150, 500])
+def test_unit_is_met_on_the_grid(name, unit):
+    kit = Kit(name)
+    step = 2 * kit.grid
+    array = CapArray(kit, unit, "4:4")
     assert abs(array.unit_capacitance() / unit - 1) < 0.01
-    assert array.side % sky130.grid == 0
+    assert array.side % step == 0
 
-    # no neighbour on the grid comes closer
-    error = abs(sky130.mim_capacitance(array.side, array.side) - unit)
-    for side in (array.side - sky130.grid, array.side + sky130.grid):
-        assert abs(sky130.mim_capacitance(side, side) - unit) >= error
+    # no neighbour of an even number of grid steps comes closer
+    error = abs(kit.mim_capacitance(array.side, array.side) - unit)
+    for side in (array.side - step, array.side + step):
+        assert abs(kit.mim_capacitance(side, side) - unit) >= error
 
 
 def test_smallest_unit(sky130):
@@ -120,8 +124,29 @@ def test_smallest_unit(sky130):
     smallest = 2.645
     assert smallest == pytest.approx(AREA_FF_UM2 * (minimum_um + GROW_UM) ** 2)
     assert CapArray(sky130, smallest, "4:4").side == sky130.rule("capm.1")
-    with pytest.raises(ValueError, match=r"smallest MIM \(1 um square, capm\.1\)"):
+    with pytest.raises(ValueError, match=r"smallest MIM with its centre on the grid \(1 um square, capm\.1\)"):
         CapArray(sky130, 2.64, "4:4")
+
+
+def test_smallest_unit_on_sg13g2_is_one_step_over_the_smallest_square(sg13g2):
+    # MIM.f sets a square of 1.145 um, 229 steps, so the array's smallest plate is 1.15 um.
+    assert sg13g2.mim_smallest_square() == ("MIM.f", 1145)
+    smallest = sg13g2.mim_capacitance(1150, 1150)
+    assert smallest == pytest.approx(1.5 * 1.15 * 1.15 + 0.04 * 4 * 1.15)
+    assert CapArray(sg13g2, smallest, "4:4").side == 1150
+    with pytest.raises(ValueError, match=r"smallest MIM with its centre on the grid \(1\.15 um square, MIM\.f\)"):
+        CapArray(sg13g2, smallest - 0.001, "4:4")
+
+
+@pytest.mark.parametrize("name, side", [("sky130", 1000), ("ihp-sg13g2", 1150)])
+def test_tolerance_holds_between_the_two_smallest_plates(name, side):
+    # The relative gap between neighbouring plates is widest at the smallest one.
+    kit = Kit(name)
+    larger = side + 2 * kit.grid
+    middle = (kit.mim_capacitance(side, side) + kit.mim_capacitance(larger, larger)) / 2
+    array = CapArray(kit, middle, "4:4")
+    assert array.side in (side, larger)
+    assert 0.008 < abs(array.unit_capacitance() / middle - 1) < 0.01
 
 
 # layout
@@ -150,6 +175,48 @@ def test_every_unit_is_one_square(sky130, tmp_path, dummies, total):
     for polygon in capm.each():
         assert polygon.is_box()
         assert (polygon.bbox().width(), polygon.bbox().height()) == (array.side, array.side)
+
+
+# grid and symmetry whatever the unit
+
+SWEEP = range(50, 201, 5)
+MIM_LAYERS = {"sky130": "capm", "ihp-sg13g2": "MIM"}
+
+
+@pytest.mark.parametrize("name", ["sky130", "ihp-sg13g2"])
+def test_every_unit_from_50_to_200_ff_is_on_the_grid(name, tmp_path):
+    kit = Kit(name)
+    failed = []
+    for unit in SWEEP:
+        path = str(tmp_path / f"caparray_{unit}.gds")
+        CapArray(kit, unit, "2:2", dummies=1).build().write(path)
+        lines = []
+        if not grid.run(path, kit, out=lines.append):
+            failed.append((unit, lines[0]))
+    assert not failed, failed
+
+
+def half_turn(region, centre_box):
+    """The region turned by 180 degrees about the centre of the box."""
+    return region.transformed(db.Trans(db.Trans.R180, db.Vector(centre_box.left + centre_box.right,
+                                                               centre_box.bottom + centre_box.top)))
+
+
+@pytest.mark.parametrize("name, unit", [("sky130", 80), ("sky130", 100), ("ihp-sg13g2", 100), ("ihp-sg13g2", 150)])
+def test_a_and_b_wiring_map_onto_each_other_under_a_half_turn(name, unit, tmp_path):
+    kit = Kit(name)
+    array = CapArray(kit, unit, "4:4", dummies=1)
+    path = str(tmp_path / "caparray.gds")
+    array.build().write(path)
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    units = flat_region(layout, top, kit.layers[MIM_LAYERS[name]]).bbox()
+    metal = flat_region(layout, top, kit.layers[kit.mim_layer("top")]).merged()
+    nets = {pin: metal.interacting(db.Region(array.cell.pin(pin).box)) for pin in ("a", "b")}
+    assert nets["a"].count() == 1 and nets["b"].count() == 1
+    assert (half_turn(nets["a"], units) ^ nets["b"]).is_empty()
+    assert (half_turn(metal, units) ^ metal).is_empty()
 
 
 # schematic

@@ -26,32 +26,36 @@ def array_shape(total, column_multiple=1):
 
 
 def unit_side(kit, unit_ff):
-    """Side in nm of the square MIM on the grid whose model capacitance comes nearest to `unit_ff`."""
+    """Side in nm, a multiple of twice the grid, of the square MIM whose model capacitance comes nearest to `unit_ff`."""
+    # The wiring meets each plate at its centre, which lands on a half grid step
+    # when the side is an odd number of steps, so the side moves in pairs of steps.
+    step = 2 * kit.grid
     rule, minimum = kit.mim_smallest_square()
+    minimum = -(-minimum // step) * step
     smallest = kit.mim_capacitance(minimum, minimum)
     if unit_ff < smallest:
-        raise ValueError(f"unit {unit_ff:g} fF is under the {smallest:.3g} fF of the smallest MIM ({minimum / 1000:g} um square, {rule})")
-    grid = kit.grid
+        raise ValueError(f"unit {unit_ff:g} fF is under the {smallest:.3g} fF of the smallest MIM with its centre on the grid "
+                         f"({minimum / 1000:g} um square, {rule})")
     largest = kit.mim_maximum()
     if largest:
         rule, area = largest
-        side = math.isqrt(area) // grid * grid
+        side = math.isqrt(area) // step * step
         biggest = kit.mim_capacitance(side, side)
         if unit_ff > biggest:
             raise ValueError(f"unit {unit_ff:g} fF is over the {biggest:.4g} fF of the largest MIM ({side / 1000:g} um square, {rule})")
-    low, high = minimum // grid, minimum // grid
-    while kit.mim_capacitance(high * grid, high * grid) < unit_ff:
+    low, high = minimum // step, minimum // step
+    while kit.mim_capacitance(high * step, high * step) < unit_ff:
         low, high = high, 2 * high
     while high - low > 1:
         middle = (low + high) // 2
-        if kit.mim_capacitance(middle * grid, middle * grid) < unit_ff:
+        if kit.mim_capacitance(middle * step, middle * step) < unit_ff:
             low = middle
         else:
             high = middle
-    side = min((low * grid, high * grid), key=lambda size: abs(kit.mim_capacitance(size, size) - unit_ff))
+    side = min((low * step, high * step), key=lambda size: abs(kit.mim_capacitance(size, size) - unit_ff))
     error = kit.mim_capacitance(side, side) / unit_ff - 1
     if abs(error) > 0.01:
-        raise ValueError(f"unit {unit_ff:g} fF cannot be met within 1% on the {grid} nm grid")
+        raise ValueError(f"unit {unit_ff:g} fF cannot be met within 1% by a side in {step} nm steps")
     return side
 
 
