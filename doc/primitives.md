@@ -84,6 +84,17 @@ the README's 100 fF unit is 6.92 um square (99.97 fF). Units sit 1.55 um apart i
 in y, wide enough for the met4 tracks and the wide-metal spacing beside the plates (m4.5a, m4.5b).
 One met3 sheet under the whole array is the common bottom plate `bot`.
 
+The unit's side is always an even number of grid steps (a multiple of 10 nm on both kits). The
+fingers, the stubs of the nested tracks and the dummy ties all meet a plate at its centre, which
+falls on a half step when the side is odd, and the kit's DRC then flags the wiring (x.1b on met4
+and via3 on SKY130, the Offgrid rules on TopMetal1 and TopVia1 on SG13G2). Coarser sides cost some
+accuracy. Midway between the two smallest plates the card's formula misses the unit by 0.87 % on
+SKY130 (1 and 1.01 um) and by 0.83 % on SG13G2 (1.15 and 1.16 um), and larger plates come closer,
+so the 1 % of `--unit` holds everywhere (`test_tolerance_holds_between_the_two_smallest_plates` in
+`tests/test_caparray.py`). On SG13G2 the smallest plate is therefore 1.15 um (2.17 fF), one step
+over the 1.145 um square that MIM.f allows. The 50 and 100 fF units already had even sides, and
+the Makefile's arrays at those units came out shape for shape the same as before.
+
 For 4:4 the core is ABBA over BAAB with a ring of 16 dummies around it. Group A is wired from a
 bus below the core, each unit through a met4 finger in the column gap on its left, and group B
 from a bus above, through the gap on its right. A half turn about the centre maps every A unit
@@ -138,6 +149,13 @@ reports `out1` 0.6700 um right of `in` (`make check` in `.ci/run` at commit 9b12
 from the left, and the pitch is 1.34 um (a 1.07 um island plus difftap.3), so the offset is
 0.5 x 1.34 = 0.67 um. ABAB asks for plain interdigitation, so this failure is expected, and
 `make check` requires it.
+
+The grid check flattens the cell and fails on the first vertex of any box, polygon or path
+outline that is not a multiple of the kit's grid (5 nm), naming its layer and place. Labels are
+left out, since no mask carries them. It looks at every shape before merging, so it is stricter
+than the kit's deck, which checks merged outlines. On the unfixed 80 fF array it also flagged the
+met3 landings of the dummy ties, which lie inside the bottom sheet, where the deck flagged only
+via3 and met4. `make check` runs it on every cell of both kits.
 
 The ring check takes every closed loop of tap and checks that licon, li1, mcon and met1 also close
 over it around the same gates. A row of cuts counts as closed when no two neighbouring cuts are
@@ -194,7 +212,7 @@ fF by hand and in ngspice. An `rppd` of W 0.5 um and L 10 um gives 5278.3 ohm by
 over W + 6 nm, and 35 ohm um at each head) and 5218.1 ohm in ngspice, 1.1 % lower (`pytest -s
 tests/test_sg13g2.py -k "against_ngspice or against_hand"` at commit 23a4e5b).
 
-Besides centroid and ring, `make test` runs two checks of our own on every SG13G2 cell, the
+Besides centroid, ring and grid, `make test` runs two checks of our own on every SG13G2 cell, the
 latch-up check (LU.b) and the wide-metal spacing check (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), and
 the kit's own KLayout LVS (`scripts/klayout-lvs`). The README gives their rules and exit codes.
 Their tests draw cases just past and just inside every limit. The kit's DRC deck misses some of
@@ -283,3 +301,19 @@ Each plate of the capacitor array measures 423.05 fF at tt, 462.68 fF at slow an
 fast. By hand four 8.11 um units give 399.8 fF, so the extracted wiring adds 23.3 fF to each
 plate. The pair's 40 samples give a mean of 0.08 mV and a standard deviation of 1.19 mV, and the
 mirror's spread is 3.1 % at one sigma, a little wider than on SKY130 with the same gate area.
+
+### Capacitor arrays at other units
+
+Two arrays of 2:2 with one ring of dummies were added to the Makefile and to both primitives
+configurations after the runs above. Their units are among those whose nearest square on the
+5 nm grid has an odd side, which failed the kit's DRC before the sides were held to even steps.
+
+| Cell | Command line | Unit side (um) | Unit (fF) | Area (um2) | Wiring (fF) |
+|---|---|---|---|---|---|
+| caparray_80 (SKY130) | `caparray --kit sky130 --unit 80 --groups 2:2 --dummies 1` | 6.17 | 79.88 | 855.7 | 45.9 |
+| caparray_150 (SG13G2) | `caparray --kit ihp-sg13g2 --unit 150 --groups 2:2 --dummies 1` | 9.95 | 150.10 | 3802.5 | 73.0 |
+
+Both pass drc, lvs and pex in `signoff run signoff/prims_sky130.toml -j 2` (23 s) and `signoff
+run signoff/prims_sg13g2.toml -j 2` (36 s) at commit a123bb3, each of which ended in SIGNOFF PASS,
+and the kit's KLayout LVS matches caparray_150. No bench measures them. The unit is the card's
+value for the drawn side, and the wiring column is the sum of the extracted capacitors.
