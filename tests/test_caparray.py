@@ -6,6 +6,7 @@ import pytest
 
 from onepair import CapArray, Kit, netlist
 from onepair.checks import grid
+from onepair.primitives.caparray import unit_side
 from onepair.primitives.patterns import PatternError
 
 from conftest import echoed, flat_region, ngspice, pin_metals, sky130_library
@@ -147,6 +148,32 @@ def test_tolerance_holds_between_the_two_smallest_plates(name, side):
     array = CapArray(kit, middle, "4:4")
     assert array.side in (side, larger)
     assert 0.008 < abs(array.unit_capacitance() / middle - 1) < 0.01
+
+
+class CoarseKit:
+    """A made-up MIM of 1 fF per 1000 nm2 on a 5 nm grid, whose plates 10 nm apart differ by far more than 1 %."""
+
+    grid = 5
+
+    def mim_smallest_square(self):
+        return "nokit.1", 100
+
+    def mim_maximum(self):
+        return None
+
+    def mim_capacitance(self, w, l):
+        return w * l / 1000
+
+
+@pytest.mark.parametrize("unit, side", [(10.0, 100), (12.1, 110), (10.1, 100), (11.99, 110)])
+def test_unit_on_a_coarse_plate_step_is_met_within_1_percent(unit, side):
+    assert unit_side(CoarseKit(), unit) == side
+
+
+@pytest.mark.parametrize("unit", [10.102, 11.97, 11.0])
+def test_unit_between_coarse_plates_is_refused(unit):
+    with pytest.raises(ValueError, match="within 1%"):
+        unit_side(CoarseKit(), unit)
 
 
 # layout
