@@ -32,8 +32,9 @@ onepair resistor --kit sky130 --w 0.69 --l 10 -o build/resistor.gds
 onepair mos --kit sky130 --device nmos --w 2 --l 0.5 --fingers 4 -o build/nmos_multifinger.gds
 ```
 
-The Makefile also builds three more mirrors, a PMOS device and a narrow resistor, listed in the
-primitives note (`doc/primitives.md`), which are held to DRC, LVS and extraction only.
+The Makefile also builds three more mirrors, a PMOS device, a narrow resistor and two more capacitor
+arrays (80 fF on SKY130 and 150 fF on SG13G2), listed in the primitives note (`doc/primitives.md`),
+which are held to DRC, LVS and extraction only.
 
 The same source draws the IHP SG13G2 primitives. The Makefile builds them with the same command
 lines and `--kit ihp-sg13g2`, each into `build/sg13g2/`, where `signoff/prims_sg13g2.toml`
@@ -137,7 +138,9 @@ ptap ring and a PMOS one an ntap ring.
 | bot | common bottom plate on met3 (Metal5 on SG13G2), and every dummy unit |
 
 `--unit` is the capacitance of one MIM unit in fF at the typical corner, from which a square unit
-is sized on the grid to within 1 %. `--groups` gives the unit count of each top plate. Two equal
+is sized to within 1 %. Its side is an even number of grid steps (a multiple of 10 nm), because the
+wiring meets each plate at its centre, which must stay on the grid. On SG13G2 the smallest unit is
+therefore 2.17 fF, a plate of 1.15 um. `--groups` gives the unit count of each top plate. Two equal
 groups in a multiple of four are cross-coupled as ABBA over BAAB, so a half turn maps group A with
 its wiring onto group B and both see the same wiring capacitance. Other counts of two groups must be
 even and are spread about the centre. Three or more groups share one mirror-symmetric row, in which
@@ -344,6 +347,18 @@ fails when a guard ring's tap, licon, li1, mcon or met1 does not form one closed
 devices inside it. A ring with a missing segment is still one net, so LVS passes it. `--only
 centroid` or `--only ring` runs one check. The command exits 1 when a check fails and 2 when a
 file is missing or cannot be read.
+
+A third check of our own, the grid check, fails when a vertex of a box, a polygon or the outline of
+a path in the flattened cell is not a multiple of the kit's grid (5 nm). It names the first such vertex (by layer, then y, then x)
+with its layer and place in um, and labels are not counted. It looks at every shape before merging,
+so it also flags a shape that lies inside a larger one on the same layer, which the kit's deck does
+not see. It runs only when named, and `make check` runs it on every cell of both kits. It exits 1
+on a vertex off the grid and 2 when a file is missing, empty or unreadable, has no shapes, or has a
+database unit that does not divide the grid.
+
+```
+onepair check --kit sky130 --only grid build/caparray.gds build/pair.gds
+```
 
 On SG13G2 two more checks hold rules that the kit's DRC deck reads more loosely than the SG13G2
 layout rules do. They run only when named, and `make check` runs both on every SG13G2 cell.
