@@ -104,6 +104,13 @@ class Router:
             return db.Box(x - along, y - across, x + along, y + across)
         return db.Box(x - across, y - along, x + across, y + along)
 
+    def via_landing(self, layer, other, x, y):
+        """Landing on `layer` of a via to the adjacent layer `other` centred on (x, y), as via draws it
+        at either end of a stack off the tracks of `layer`."""
+        lower, upper = self.ordered(layer, other)
+        _, size_rule, below, above = self._via(lower, upper)
+        return self.landing(layer, x, y, self.kit.rule(size_rule), below if layer == lower else above)
+
     def landing_width(self, layer):
         """Widest landing across the layer's direction, over the vias that touch it."""
         widest = 0

@@ -147,6 +147,19 @@ def test_pair_bad_input_exits_2_with_one_line_and_no_file(tmp_path, arguments, m
     assert os.listdir(tmp_path) == []
 
 
+@pytest.mark.parametrize("kit, least", [("sky130", "0.435"), ("ihp-sg13g2", "0.305")])
+def test_quad_under_its_least_l_exits_2_and_builds_at_it(tmp_path, kit, least):
+    under = f"{float(least) - 0.005:g}"
+    result = run(changed(pair_with("--kit", kit), "--l", under) + ["-o", "build/pair.gds"], tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.count("\n") == 1
+    assert f"a quad of nmos W 8 um needs L of at least {least} um on {kit}, not {under} um" in result.stderr
+    assert os.listdir(tmp_path) == []
+    result = run(changed(pair_with("--kit", kit), "--l", least) + ["-o", "build/pair.gds"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert sorted(os.listdir(tmp_path / "build")) == ["pair.gds", "pair.spice"]
+
+
 CAPARRAY = ["caparray", "--kit", "sky130", "--unit", "100", "--groups", "4:4", "--dummies", "1"]
 RESISTOR = ["resistor", "--kit", "sky130", "--w", "0.69", "--l", "10"]
 

@@ -1,5 +1,7 @@
 """Rows of single-finger MOS units in a unit pattern, with dummies, rails and a guard ring."""
 
+import math
+
 import klayout.db as db
 
 from ..cell import Cell
@@ -57,6 +59,53 @@ class MosArray:
         below = source + [net for net in drain if net not in source]
         return below, gate
 
+    def placements(self, row, unit_width, pitch, base=0):
+        """Each unit of a row with its dummies, as (letter, transformation); the right half is mirrored."""
+        units = DUMMY * self.dummies + row + DUMMY * self.dummies
+        for index, letter in enumerate(units):
+            x = index * pitch
+            if 2 * index + 1 > len(units):
+                yield letter, db.Trans(db.Trans.M90, x + unit_width, base)
+            else:
+                yield letter, db.Trans(x, base)
+
+    def row_clearance(self, unit):
+        """Least metal1 distance from a gate stub up to a row's top gate track to a via landing on the
+        first source or drain track of the row above, in every column where both meet; None for one row.
+
+        `unit` is the drawn unit. The two channels are placed as build places them, and their
+        spacing does not depend on the rows' height, since both start on the track pitch.
+        """
+        kit = self.kit
+        router = Router(Cell(kit, self.name))
+        drop = kit.role("metal1")
+        trunk = kit.role("metal2")
+        unit_width = unit.diffusion.width()
+        pitch = unit_width + kit.role_rule("diffusion_space")
+        least = None
+        for lower, upper in zip(self.rows, self.rows[1:]):
+            _, gates = self._rail_nets(lower)
+            below = list(reversed(self._rail_nets(upper)[0]))
+            gate_tracks = router.channel_past(trunk, gates, 0, 1, self.currents)
+            rail_tracks = router.channel_past(trunk, below, router.extent(gate_tracks)[1] + router.spacing(trunk), 1,
+                                              self.currents)
+            gate_track, rail_track = gate_tracks[gates[-1]], rail_tracks[below[0]]
+            for (letter, trans), (other, other_trans) in zip(self.placements(lower, unit_width, pitch),
+                                                             self.placements(upper, unit_width, pitch)):
+                if DUMMY in (letter, other) or self.nets[letter]["g"] != gates[-1]:
+                    continue
+                gate = unit.terminals["g"][0].transformed(trans)
+                stub = router.via_landing(drop, trunk, gate.center().x, gate_track.cut)
+                for terminal in ("s", "d"):
+                    if self.nets[other][terminal] != below[0]:
+                        continue
+                    strip = unit.terminals[terminal][0].transformed(other_trans)
+                    landing = router.via_landing(drop, trunk, strip.center().x, rail_track.cut)
+                    distance = math.hypot(max(0, landing.left - stub.right, stub.left - landing.right),
+                                          max(0, landing.bottom - stub.top, stub.bottom - landing.top))
+                    least = distance if least is None else min(least, distance)
+        return least
+
     def build(self):
         kit = self.kit
         r = kit.rules
@@ -92,13 +141,7 @@ class MosArray:
             y_next = router.extent(above_tracks)[1] + spacing
 
             units = DUMMY * self.dummies + row + DUMMY * self.dummies
-            for index, letter in enumerate(units):
-                x = index * pitch
-                flipped = 2 * index + 1 > len(units)
-                if flipped:
-                    trans = db.Trans(db.Trans.M90, x + unit_width, base)
-                else:
-                    trans = db.Trans(x, base)
+            for letter, trans in self.placements(row, unit_width, pitch, base):
                 cell.top.insert(db.CellInstArray(unit.cell.cell_index(), trans))
                 nets = self.nets.get(letter, {"d": self.body, "g": self.body, "s": self.body})
                 for terminal in ("s", "d", "g"):

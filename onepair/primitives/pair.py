@@ -1,5 +1,7 @@
 """Differential pair, in one mirror-symmetric row or cross-coupled in a quad."""
 
+import klayout.db as db
+
 from . import patterns
 from .mos_array import RING_FOR, MosArray
 
@@ -37,6 +39,23 @@ class Pair:
         self.units = self.pattern()
         nets = {"A": {"d": "d1", "g": "g1", "s": "s"}, "B": {"d": "d2", "g": "g2", "s": "s"}}
         self.array = MosArray(kit, device=device, w=w, l=l, pattern=self.units, dummies=dummies, nets=nets, body="b", name=name)
+        if quad:
+            self._check_quad_length()
+
+    def _check_quad_length(self):
+        """Refuse an L at which a gate stub of the lower row comes within the metal1 spacing of a drain
+        landing of the upper row, naming the least L that clears it at this W."""
+        kit = self.kit
+        metal1 = kit.role("metal1")
+        rule = kit.routing[metal1][1]
+        spacing = kit.rule(rule)
+        least = self.array.l_nm
+        while self.array.row_clearance(kit.mos(db.Layout(), self.device, self.array.w_nm, least)) < spacing:
+            least += kit.grid
+        if least > self.array.l_nm:
+            raise ValueError(f"a quad of {self.device} W {self.w:g} um needs L of at least {least / 1000:g} um on "
+                             f"{kit.name}, not {self.l:g} um, since below it a gate stub of the lower row comes within "
+                             f"{rule} ({spacing} nm) of a drain landing of the upper row on {metal1}")
 
     def pattern(self):
         half = self.fingers // 2
