@@ -26,9 +26,14 @@ class Parser(argparse.ArgumentParser):
 
 def _output(arguments):
     """The GDS to write: -o as given, or build/CELL_KIT.gds in the current folder."""
-    path = arguments.output or os.path.join("build", f"{arguments.command}_{Kit(arguments.kit).short_name}.gds")
-    if not path.endswith(".gds"):
-        raise UsageError(f"output {path} must end in .gds")
+    return _checked_output(arguments.output or os.path.join("build", f"{arguments.command}_{Kit(arguments.kit).short_name}.gds"),
+                           ".gds")
+
+
+def _checked_output(path, suffix):
+    """The output path, once it ends in `suffix` and the folder above it can be made and written."""
+    if not path.endswith(suffix):
+        raise UsageError(f"output {path} must end in {suffix}")
     folder = os.path.dirname(os.path.abspath(path))
     existing = folder
     while not os.path.exists(existing):
@@ -58,6 +63,30 @@ def _made_folders(path):
     for folder in reversed(made):
         os.mkdir(folder)
     return made
+
+
+def _write(output, files):
+    """Write each (path, writer) in turn, making the folders above `output` first.
+
+    A failure removes what was written and the folders made, so a refusal leaves no file.
+    """
+    made = []
+    written = []
+    try:
+        made = _made_folders(output)
+        for path, writer in files:
+            writer(path)
+            written.append(path)
+    except BaseException as error:
+        for path in reversed(written):
+            with contextlib.suppress(OSError):
+                os.unlink(path)
+        for folder in made:
+            with contextlib.suppress(OSError):
+                os.rmdir(folder)
+        if isinstance(error, OSError):
+            raise UsageError(f"output {output} cannot be written: {error.strerror or error}") from None
+        raise
 
 
 def _mirror(arguments):
@@ -141,21 +170,12 @@ def _bias(arguments):
 def _opamp(arguments):
     """Write the op-amp's schematic alone, since its layout is not drawn yet."""
     kit = Kit(arguments.kit)
-    output = arguments.output or os.path.join("build", f"opamp_{kit.short_name}.spice")
-    if not output.endswith(".spice"):
-        raise UsageError(f"output {output} must end in .spice")
+    output = _checked_output(arguments.output or os.path.join("build", f"opamp_{kit.short_name}.spice"), ".spice")
     amplifier = Opamp.from_file(arguments.sizes, arguments.kit)
     text = netlist.opamp(amplifier)
     title = (f"opamp: two-stage Miller op-amp from {arguments.sizes} on {kit.name}, Rz {amplifier.rz_ohm:.0f} ohm, "
              f"written by onepair.netlist")
-    made = _made_folders(output)
-    try:
-        netlist.write(text, output, title)
-    except BaseException:
-        for folder in made:
-            with contextlib.suppress(OSError):
-                os.rmdir(folder)
-        raise
+    _write(output, [(output, lambda path: netlist.write(text, path, title))])
     print(f"onepair: wrote {output}")
     return 0
 
@@ -275,19 +295,7 @@ def main(argv=None):
         output = arguments.output = _output(arguments)
         cell, schematic, title = COMMANDS[arguments.command](arguments)
         spice = os.path.splitext(output)[0] + ".spice"
-        made = _made_folders(output)
-        try:
-            cell.write(output)
-            try:
-                netlist.write(schematic, spice, title)
-            except BaseException:
-                os.unlink(output)
-                raise
-        except BaseException:
-            for folder in made:
-                with contextlib.suppress(OSError):
-                    os.rmdir(folder)
-            raise
+        _write(output, [(output, cell.write), (spice, lambda path: netlist.write(schematic, path, title))])
     except (UsageError, KitError, PatternError, SizesError, ValueError, OSError) as error:
         print(f"onepair: error: {error}", file=sys.stderr)
         return 2

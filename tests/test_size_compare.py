@@ -227,6 +227,18 @@ def test_missing_or_garbled_table_exits_2(capsys, message):
     one_line(capsys, 2, compare.command(arguments(), equations=equations), message)
 
 
+def test_figures_folder_without_runs_json_exits_2(capsys, tmp_path):
+    folder = broken_copy(tmp_path, remove("runs.json"))
+    one_line(capsys, 2, compare.command(arguments(figures=folder), equations=Mirror()), f"run folder {folder} has no runs.json")
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result = subprocess.run([sys.executable, "-m", "onepair", "size", "--kit", "ihp-sg13g2", "--compare", SIZES,
+                             "--figures", str(empty)], cwd=empty, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=ROOT))
+    assert result.returncode == 2 and result.stderr.count("\n") == 1 and "has no runs.json" in result.stderr, result.stderr
+    assert result.stdout == "" and os.listdir(empty) == []
+
+
 def test_runs_of_another_sizes_file_exit_2(capsys, tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(open(SIZES).read().replace("cc_pf = 1.6 ", "cc_pf = 1.6000001 "))
@@ -290,7 +302,6 @@ OP_SLOW_COLD = "slow_cold/spec/op/slow_temp_-40.0/command.log"
     (rewrite("signoff/spec/values.csv", "offset,", "offset_x,"), "holds 0 offset rows"),
     (rewrite("signoff/spec/values.csv", "-1.2581709177999596", "2.5"), "not two finite numbers, low first"),
     (rewrite("signoff/spec/values.csv", "-1.2581709177999596", "-1.4"), "mean - 3 sigma is -1.25817 mV"),
-    (remove("runs.json"), "has no runs.json"),
     (rewrite("runs.json", '"commands"', '"command"'), "lacks commands"),
     (rewrite("runs.json", "{", "{{"), "is not JSON"),
 ])

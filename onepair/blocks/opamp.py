@@ -10,6 +10,7 @@ Cc and Rz in series run from stage1 to the output.
 import math
 import tomllib
 
+from ..kits.errors import KitError
 from .bias import SEGMENT_MAX_UM, Bias, has_cascode
 from .parts import Part, find
 
@@ -18,6 +19,34 @@ VARIABLES = ("w1", "l1", "w3", "l3", "w5", "l5", "w6", "l6", "w7", "l7", "cc_pf"
 
 # Operating-point figures that the netlist derives Rz and the cascode diode from.
 ESTIMATES = ("gm6_us", "c1_ff", "c2_ff", "i7_ua")
+
+# Bounds of the decision variables on each kit, which the sizing search also reads.
+BOUNDS = {
+    "sky130": {"w1": (1, 64), "l1": (0.5, 4), "w3": (1, 64), "l3": (0.5, 4), "w5": (1, 64), "l5": (0.5, 4),
+               "w6": (1, 200), "l6": (0.15, 2), "w7": (1, 200), "l7": (0.5, 4), "cc_pf": (0.5, 5), "ibias_ua": (2, 20)},
+    "sg13g2": {"w1": (1, 96), "l1": (0.5, 4), "w3": (1, 64), "l3": (0.5, 10), "w5": (1, 64), "l5": (0.5, 10),
+               "w6": (1, 200), "l6": (0.13, 2), "w7": (1, 200), "l7": (0.5, 10), "cc_pf": (0.5, 5), "ibias_ua": (2, 20)},
+}
+
+# Bounds of the estimates on both kits. At seven corners of BOUNDS, scripts/opamp-corner-estimates
+# printed gm6 from 0.22 to 42800 uS, C1 from 0.98 to 2500 fF, C2 from 2003 to
+# 4430 fF and I7 from 0.013 to 26000 uA, and every bound holds those but the least gm6. C2 contains
+# the 2 pF load, so it starts there. gm6 starts at 2 uS, because Rz is at least (1 + C2/Cc)/gm6,
+# or 1.4/gm6, and must stay within RZ_MAX_OHM. That refuses the two corners whose second stage
+# carries 13 to 15 nA, while the two that carry the most current ask for an Rz of 47 and 83 ohm,
+# which the kit's shortest resistor refuses.
+ESTIMATE_BOUNDS = {"gm6_us": (2, 1e5), "c1_ff": (0.5, 1e4), "c2_ff": (2000, 2e4), "i7_ua": (0.01, 1e5)}
+
+# Rz above a megohm is refused. That is 207 segments of 20 um on SKY130 and 96 on SG13G2, while
+# the corners above whose second stage carries a microamp or more need 200 kOhm at most.
+RZ_MAX_OHM = 1e6
+
+# Decision variables that size each part, W then L; M7c takes W7 and a fixed L.
+PART_VARIABLES = {"pair": ("w1", "l1"), "load": ("w3", "l3"), "tail": ("w5", "l5"), "driver": ("w6", "l6"),
+                  "sink": ("w7", "l7"), "cascode": ("w7", None)}
+
+UNITS = {"w": "um", "l": "um", "cc_pf": "pF", "ibias_ua": "uA", "gm6_us": "uS", "c1_ff": "fF", "c2_ff": "fF",
+         "i7_ua": "uA"}
 
 # Drawing choices of each kit: widest finger, units in one row, resistor width, largest MIM unit.
 # M7c's L is fixed, and its diode in the reference runs at cascode_density times M7c's current
@@ -80,6 +109,20 @@ def second_pole_mhz(gm6_us, c1_ff, c2_ff, cc_ff):
     return gm6 * cc / (c1 * c2 + cc * (c1 + c2)) / (2 * math.pi) / 1e6
 
 
+def unit(name):
+    return UNITS.get(name, UNITS.get(name[0]))
+
+
+def check_bounds(kit, sizes, estimates):
+    """Refuse a decision variable outside the kit's BOUNDS or an estimate outside ESTIMATE_BOUNDS."""
+    for values, bounds, whose in ((sizes, BOUNDS[kit.short_name], f"the sizing's bounds on {kit.name}"),
+                                  (estimates, ESTIMATE_BOUNDS, "the estimates' bounds")):
+        for name, (low, high) in bounds.items():
+            if not low <= values[name] <= high:
+                raise SizesError(f"{name} = {values[name]:g} {unit(name)} is outside {whose}, "
+                                 f"{low:g} to {high:g} {unit(name)}")
+
+
 def read_sizes(path):
     """The sizes file: kit, [sizes] with every decision variable, [estimates], and an optional pair device."""
     try:
@@ -104,6 +147,9 @@ def read_sizes(path):
                 raise SizesError(f"sizes file {path}: {name} = {value!r} is not a positive number")
     if not isinstance(data.get("kit"), str):
         raise SizesError(f"sizes file {path} names no kit")
+    extra = sorted(set(data) - {"kit", "pair_device", "sizes", "estimates"})
+    if extra:
+        raise SizesError(f"sizes file {path} has unknown {', '.join(extra)}")
     return data
 
 
@@ -118,9 +164,13 @@ class Opamp:
         if pair_device not in PAIR_DEVICES[kit.short_name]:
             raise ValueError(f"input pair device {pair_device!r} is not offered on {kit.name} "
                              f"(known: {', '.join(PAIR_DEVICES[kit.short_name])})")
+        for key, value in [*sizes.items(), *estimates.items()]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizesError(f"{key} = {value!r} is not a number")
         self.kit = kit
         self.sizes = {key: float(sizes[key]) for key in VARIABLES}
         self.estimates = {key: float(estimates[key]) for key in ESTIMATES}
+        check_bounds(kit, self.sizes, self.estimates)
         self.pair_device = pair_device
         self.name = name
         self.ports = list(PORTS)
@@ -128,8 +178,12 @@ class Opamp:
         self.cascode = has_cascode(kit)
         self.rz_ohm = zero_resistor(self.estimates["gm6_us"], self.estimates["c1_ff"], self.estimates["c2_ff"],
                                     1000 * self.sizes["cc_pf"])
+        if self.rz_ohm > RZ_MAX_OHM:
+            raise SizesError(f"Rz of {self.rz_ohm / 1e6:.3g} MOhm from gm6_us, c1_ff, c2_ff and cc_pf is over "
+                             f"{RZ_MAX_OHM / 1e6:g} MOhm, the longest Rz that the op-amp draws")
         self.bias = Bias(kit, self.sizes["ibias_ua"], **self._cascode_diode(), name="bias")
         self.parts = self._parts()
+        self._check_devices()
 
     @classmethod
     def from_file(cls, path, kit_name=None):
@@ -137,7 +191,33 @@ class Opamp:
         data = read_sizes(path)
         if kit_name is not None and Kit(kit_name).short_name != Kit(data["kit"]).short_name:
             raise SizesError(f"sizes file {path} is for {data['kit']}, not {kit_name}")
-        return cls(Kit(data["kit"]), data["sizes"], data["estimates"], data.get("pair_device", "nmos"))
+        try:
+            return cls(Kit(data["kit"]), data["sizes"], data["estimates"], data.get("pair_device", "nmos"))
+        except SizesError as error:
+            raise SizesError(f"sizes file {path}: {error}") from None
+
+    def _check_devices(self):
+        """Refuse a finger or a derived device that the kit's model cards do not cover, whatever the bounds."""
+        kit = self.kit
+        for part in self.parts:
+            if part.kind not in ("mirror", "array"):
+                continue
+            w, l = part.parameters["w"], part.parameters["l"]
+            try:
+                kit.mos_size(part.parameters["device"], w, l)
+            except KitError as error:
+                w_name, l_name = PART_VARIABLES[part.name]
+                given = f"{w_name} = {self.sizes[w_name]:g} um " + (f"and {l_name} = {self.sizes[l_name]:g} um give"
+                                                                     if l_name else "gives")
+                raise SizesError(f"{given} {part.name} fingers of W {w:g} um and L {l:g} um, which the kit refuses: "
+                                 f"{error}") from None
+        if self.cascode:
+            w, l = self.bias.cascode_w, self.bias.cascode_l
+            try:
+                kit.mos_size("nmos", w, l)
+            except KitError as error:
+                raise SizesError(f"w7, i7_ua and ibias_ua give the reference's cascode diode W {w:g} um and L {l:g} um, "
+                                 f"which the kit refuses: {error}") from None
 
     def _cascode_diode(self):
         """W and L of the reference's cascode diode, a copy of M7c scaled to the leg's current.
@@ -200,10 +280,14 @@ class Opamp:
                               dict(identity("out", "cas", "sink"), b="vss")))
 
         # compensation: Rz from stage1, then Cc with its bottom plate on the output
-        segments = 1
-        while kit.resistor_length(style["rz_w"], self.rz_ohm / segments) > SEGMENT_MAX_UM:
-            segments += 1
-        each = kit.resistor_length(style["rz_w"], self.rz_ohm / segments)
+        try:
+            segments = 1
+            while kit.resistor_length(style["rz_w"], self.rz_ohm / segments) > SEGMENT_MAX_UM:
+                segments += 1
+            each = kit.resistor_length(style["rz_w"], self.rz_ohm / segments)
+        except KitError as error:
+            raise SizesError(f"Rz of {self.rz_ohm:.4g} ohm from gm6_us, c1_ff, c2_ff and cc_pf is refused by the kit: "
+                             f"{error}") from None
         nodes = ["stage1"] + [f"rz{index}" for index in range(1, segments)] + ["zero"]
         for index in range(segments):
             parts.append(Part(f"rz{index + 1}", "resistor", {"w": style["rz_w"], "l": each},

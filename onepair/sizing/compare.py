@@ -345,8 +345,10 @@ def read_record(folder, kit, sizes):
     try:
         with open(path) as stream:
             runs = json.load(stream)
-    except OSError:
-        raise RunError(f"run folder {folder} has no runs.json") from None
+    except FileNotFoundError:
+        raise CompareError(f"run folder {folder} has no runs.json") from None
+    except OSError as error:
+        raise RunError(f"{path} cannot be read: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise RunError(f"{path} is not JSON: {error}") from None
     keys = {"kit": str, "sizes": str, "sizes_sha256": str, "commit": str, "commands": list, "status": list}
