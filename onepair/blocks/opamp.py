@@ -29,7 +29,7 @@ BOUNDS = {
 }
 
 # Bounds of the estimates on both kits. At seven corners of BOUNDS, scripts/opamp-corner-estimates
-# printed gm6 from 0.22 to 42800 uS, C1 from 0.98 to 2500 fF, C2 from 2003 to
+# at commit 720166e printed gm6 from 0.22 to 42800 uS, C1 from 0.98 to 2500 fF, C2 from 2003 to
 # 4430 fF and I7 from 0.013 to 26000 uA, and every bound holds those but the least gm6. C2 contains
 # the 2 pF load, so it starts there. gm6 starts at 2 uS, because Rz is at least (1 + C2/Cc)/gm6,
 # or 1.4/gm6, and must stay within RZ_MAX_OHM. That refuses the two corners whose second stage
