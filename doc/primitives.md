@@ -67,6 +67,23 @@ cross-quad `AABB/BBAA` with a dummy at both ends of each row. Both centroids sit
 the array. The one-row form (`ABABBABA` for 4 fingers) is centred in x alone, because it has one
 row. An odd finger count has no common-centroid arrangement in either form and is refused.
 
+The quad has a least L. Each gate of the lower row rises on met1 to the top gate track above that
+row, and each drain of the upper row drops on met1 to the first track below it. The two landings
+sit in the same column, 0.1 um apart vertically (0.12 um on SG13G2). As L shrinks the two landings close in from the
+side, and below the least L their corners come closer than m1.2 (M1.b on SG13G2). `Pair` refuses
+such a quad before drawing, with one line that names the least L. It finds that L from the unit
+as the kit draws it and from the router's own channels and via landings, so it follows the rule
+table. The least L is 0.435 um on SKY130 and 0.305 um on SG13G2, where a finger narrower than its
+contact pad (0.3 um, Cnt.a plus twice Cnt.c) moves the drain outwards and 0.245 um is enough. The
+one-row pair has no such limit and builds at each kit's least L.
+
+`scripts/quad-least-l` at commit 7714db7 built the quad's array at every L on the 5 nm grid from
+the kit's least L to 1 um (4 um for the README's pair), for both devices, W from the kit's least
+to 100 um (10 um on SG13G2), 2 to 8 fingers and 0 to 2 dummies, with our own devices and the
+SG13_dev PCells. In all 100 cases the least L that routed was the least L that `Pair` accepted,
+and no longer L failed to route. The PCells refuse W 0.295 um, which is off their 10 nm step for
+narrow fingers.
+
 The offset bench (`benches/pair.sp`) draws a 16 uA tail from the common source, holds both drains
 0.6 V below the supply and the first gate at half the supply, and drives the second gate through
 a high-gain loop until both drains carry the same current. `vos_mv` is the second gate's voltage
