@@ -184,6 +184,7 @@ def test_rz_just_inside_and_just_past_its_megohm(kit_name):
     at = zero_resistor(1, estimates["c1_ff"], estimates["c2_ff"], 1000 * sizes["cc_pf"]) / RZ_MAX_OHM
     inside = Opamp(kit, sizes, dict(estimates, gm6_us=at * 1.001))
     assert RZ_MAX_OHM * 0.998 < inside.rz_ohm <= RZ_MAX_OHM
+    assert sum(part.kind == "resistor" for part in inside.parts) == {"sky130": 207, "ihp-sg13g2": 96}[kit_name]
     netlist.opamp(inside)
     with pytest.raises(SizesError, match=r"Rz of 1 MOhm from gm6_us, c1_ff, c2_ff and cc_pf is over 1 MOhm"):
         Opamp(kit, sizes, dict(estimates, gm6_us=at * 0.999))
