@@ -130,6 +130,14 @@ device's fingers, so both centroids fall on the centre of the array in x and y. 
 fingers share one mirror-symmetric row. `--ring` may be left out, since an NMOS pair always gets a
 ptap ring and a PMOS one an ntap ring.
 
+With `--quad`, L must be at least 0.435 um on SKY130 and 0.305 um on SG13G2 (0.245 um for a finger
+narrower than 0.3 um on SG13G2), whatever the device, finger count and dummies. Below it the gate
+landings of the lower row and the drain landings of the upper row come closer than the first
+metal's spacing, so the quad is refused with one line that names its least L. The builder computes
+that L from the rows' wiring and the kit's metal spacing, and `scripts/quad-least-l` builds the quad
+at every 5 nm step of L to show that it routes from exactly there. The one-row pair has no such
+limit.
+
 ### Capacitor array
 
 | Pin | Meaning |
@@ -256,6 +264,33 @@ into the fingers that the layout will draw: fingers of at most 8 um on SKY130 an
 an even count for the pair and the load, rows of at most eight units for M6 and M7, and two
 dummies for every row. Cc is a multiple of eight units of at most 100 fF.
 
+`onepair opamp` refuses a sizes file whose decision variables lie outside the sizing's bounds, or
+whose estimates lie outside their own, with one line that names the value and its range, exit
+status 2 and no file. An unknown key, at the top of the file or in a table, is refused too.
+
+| Variable | SKY130 | SG13G2 |
+|---|---|---|
+| w1, l1 (um) | 1 to 64, 0.5 to 4 | 1 to 96, 0.5 to 4 |
+| w3, l3 (um) | 1 to 64, 0.5 to 4 | 1 to 64, 0.5 to 10 |
+| w5, l5 (um) | 1 to 64, 0.5 to 4 | 1 to 64, 0.5 to 10 |
+| w6, l6 (um) | 1 to 200, 0.15 to 2 | 1 to 200, 0.13 to 2 |
+| w7, l7 (um) | 1 to 200, 0.5 to 4 | 1 to 200, 0.5 to 10 |
+| cc_pf | 0.5 to 5 | 0.5 to 5 |
+| ibias_ua | 2 to 20 | 2 to 20 |
+| gm6_us | 2 to 100000 | 2 to 100000 |
+| c1_ff | 0.5 to 10000 | 0.5 to 10000 |
+| c2_ff | 2000 to 20000 | 2000 to 20000 |
+| i7_ua | 0.01 to 100000 | 0.01 to 100000 |
+
+The decision variables' bounds are those of the Onepair architecture (section Sizing), kept in
+`BOUNDS` in `onepair/blocks/opamp.py`, which the sizing search will read. The estimates' bounds
+hold what `scripts/opamp-corner-estimates` printed at seven corners of those bounds, and their
+reasons stand beside them in the code. Rz, which follows from the estimates and Cc, must lie
+between the kit's shortest resistor and 1 MOhm. A finger, or on SG13G2 the reference's cascode
+diode, that the kit's model cards do not cover is refused with the kit's own range in the message.
+Part of the box is refused this way: at the corners of the bounds where the second stage carries
+13 to 15 nA, gm6 is under 2 uS, and where it carries the most, Rz is under the shortest resistor.
+
 On SKY130 a sizes file may set `pair_device = "nmos_lvt"`, which puts the pair on
 `sky130_fd_pr__nfet_01v8_lvt`. The study "Falling slew edge at slow and cold" takes that device for
 the pair, and the kit offers it to schematics only until its layout is drawn.
@@ -317,7 +352,7 @@ The command exits 0 when every figure with a tolerance is within it, and 1 when 
 tables are still written) or when a run lacks a bench, a corner or a figure, or holds one that is
 not a finite number: a failed ngspice run is a failure, never a blank. It exits 2 on bad input:
 an unknown kit, a sizes file that is missing, garbled or for the other kit, a device table that is
-missing or garbled, or a `--figures` folder of another sizes file. Each failure is one line on
+missing or garbled, or a `--figures` folder without `runs.json` or of another sizes file. Each failure is one line on
 stderr. `onepair size --kit K -o fronts/K.csv`, the sizing search, is not written yet.
 
 The equations read device tables that `make tables` (part of `make all`) sweeps in ngspice with
@@ -409,4 +444,4 @@ and without these lines.
 | signoff | the configurations, the locked limits and the pending list |
 | tests | pytest suite, with cases (our inputs), fixtures and faults |
 | doc | design notes (`primitives.md`), the sizing notes, the design review table and studies |
-| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables, `opamp-estimates`, which prints the estimates of a sizes file, `device-tables`, which sweeps the sizing's device tables, and `sizing-note`, which writes the sizing notes |
+| scripts | `signoff-gate`, which runs each configuration and fails unless it ends in a verdict, `klayout-lvs`, `model-ranges`, which writes the size tables from the model cards, `bias-resistor-table` and `bias-corner-table`, which write the bias reference's tables, `opamp-estimates`, which prints the estimates of a sizes file, `opamp-corner-estimates`, which prints them at corners of the sizing's bounds, `quad-least-l`, which builds the quad pair at every 5 nm step of L, `device-tables`, which sweeps the sizing's device tables, and `sizing-note`, which writes the sizing notes |
