@@ -292,6 +292,49 @@ Mismatch of the reference
 
 Every current of the op-amp copies this cell, so both configurations also run the ref bench in 40 mismatch samples at the typical corner. The ref bench prints the start-up device's current from its operating point, so the long transient is not repeated. The binding row ``startup_off_mismatch`` holds it under 1 % in every sample, and the worst sample reads 2.0e-5 % on SKY130 and 0.0081 % on SG13G2. The stretch row ``current_mismatch`` holds one sigma of the output current under 0.0333 of its mean, which puts three sigma within 10 % of the mean. SG13G2 meets it with 0.0272 (8.1 % at three sigma), and SKY130 misses it with 0.0494 (14.8 %). ``tests/test_bias_bench.py`` compares the ref bench's figure with the start-up device's own drain current read in a second deck without the probe (69.44 % in both, with the sense mirror left out so that the device stays on), and shows that a cell without a start-up device prints no figure, which fails the row. The 40 samples add about 9 s to each configuration on 2 cores (``signoff sim CONFIG ref --corner tt --samples 40`` against ``--samples 0``, 11.4 s against 2.8 s on SKY130 and 11.4 s against 2.1 s on SG13G2, under ``taskset -c 0,1`` at commit fbc49dc).
 
+
+Op-amp schematic and primitives
+-------------------------------
+
+The review of main 35ac903 ran the base points through every bench at the crossings, thirteen sizing points through ``onepair size --compare`` and a random draw of primitives through DRC, LVS and extraction, and found R31 to R34. R32 is mended here. R31, R33 and R34 concern the sizing and follow with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32 capacitor units off the grid
+     - ``onepair caparray --kit sky130 --unit 80 --groups 2:2 --dummies 1`` failed the kit's DRC with off-grid vertices on met4 and via3 (x.1b), and about half of the units from 50 to 200 fF failed on both kits (SG13G2 on TopMetal1 and TopVia1), since the plate side could be an odd number of grid steps and the wiring meets each plate at its centre. The cells at 50 and 100 fF happened to be even.
+     - high
+     - ``unit_side`` moves the side in steps of twice the grid, so every plate's centre lies on the grid. The unit is still met within 1 % (at worst 0.87 %, between the two smallest plates on SKY130), and the cells at 50 and 100 fF and every op-amp netlist of ``cells/`` came out unchanged.
+     - ``tests/test_caparray.py``, ``test_every_unit_from_50_to_200_ff_is_on_the_grid``, builds 2:2 arrays at every unit from 50 to 200 fF in 5 fF steps on both kits and holds each to our grid check (``onepair check --only grid``, tested in ``tests/test_grid_check.py``), and ``test_a_and_b_wiring_map_onto_each_other_under_a_half_turn`` holds the symmetry at 80 and 150 fF. The arrays ``caparray_80`` (SKY130) and ``caparray_150`` (SG13G2) are cells of ``prims_sky130`` and ``prims_sg13g2``, where the kits' DRC, LVS and extraction pass them, and ``make check`` runs the grid check on every cell of both kits. Before the fix both cells failed the grid check and the kits' DRC.
+
+The same review asked for the repairs below, which have no name of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Repair
+     - Failing case and fix
+     - Test
+   * - Quad pair at short L
+     - ``onepair pair --quad`` failed in the router below L 0.435 um on SKY130 and 0.305 um on SG13G2. ``Pair`` now computes the least L from the rows' wiring and the kit's metal spacing and refuses a shorter quad before drawing, with one line that names it.
+     - ``tests/test_pair.py`` (``test_quad_is_refused_just_under_its_least_l``, ``test_least_l_is_where_the_router_first_passes``, ``test_every_longer_l_builds``) and ``tests/test_cli.py`` (``test_quad_under_its_least_l_exits_2_and_builds_at_it``), on both kits. ``test_op_amp_driver_routes_at_the_least_l6_of_the_sizing`` is a listed miss: on SG13G2 a driver M6 of two or more rows routes only from L6 0.305 um, while L6's bound starts at 0.13 um.
+   * - Op-amp sizes without bounds
+     - Sizes such as ``w1 = 1e9`` or ``gm6_us = 1e-9`` hung ``onepair opamp`` or wrote a netlist of 250,000 devices. Every decision variable is now held to the sizing's bounds of its kit (the Onepair architecture, section Sizing), every estimate to bounds of our own, Rz to at most 1 MOhm and at least the kit's shortest resistor, and every finger to the model cards. An unknown top-level key is refused, ``onepair size --figures`` on a folder without ``runs.json`` exits 2, and the output errors of ``onepair opamp`` read as those of the layout commands.
+     - ``tests/test_opamp_bounds.py`` (both ends of every bound on both kits just inside and just past, the sizes that hung, garbled values, the unknown key), ``tests/test_size_compare.py`` (``test_figures_folder_without_runs_json_exits_2``) and ``tests/test_cli.py`` (``test_opamp_output_folder_that_is_a_file``, ``test_opamp_output_that_cannot_be_written``).
+   * - Documents and their runs
+     - The SG13G2 figures of the studies "Offset of the op-amp under mismatch" and "Loop gain of the op-amp", and R6, R7, R11 and R27 here, came from the circuit before the cascode diode's density moved to 35. Figures from scratch decks were not kept, R8 named a patch that did not exist, and a pending row said what the unbuilt search does.
+     - Both studies were run again at commit 34130e5 on both kits, each naming its runs, and their decks are kept in ``doc/studies/opamp_offset/``. R8 is covered by the fault ``startup_held_on`` above. The pending rows say what the search will be asked to do and cite documents by title.
+   * - An own stretch row that is missed
+     - SKY130's ``current_mismatch`` read 14.8 % at three sigma against 10 % and stood only in this review.
+     - The pending row ``onepair:stretch:bias_sky130:current_mismatch`` gives the figure of ``signoff run signoff/bias_sky130.toml`` at commit aca0174 (0.0494 against 0.0333). The SG13G2 row is met (0.0272) and is not listed. ``signoff lock`` passes.
+
 Runs
 ----
 
