@@ -79,17 +79,24 @@ def test_output_folder_that_is_a_file(tmp_path):
     assert os.listdir(tmp_path) == ["blocker"]
 
 
-def test_unwritable_output_folder_leaves_no_file(tmp_path):
+OPAMP = ["opamp", "--kit", "sky130", "--sizes",
+         os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells", "opamp_base_sky130.toml")]
+
+
+@pytest.mark.parametrize("command, name", [(README, "mirror.gds"), (OPAMP, "opamp.spice")])
+def test_unwritable_output_folder_leaves_no_file(tmp_path, command, name):
     # Root ignores permission bits, so a read-only folder is not enough there; /proc takes no new files.
     folder = tmp_path / "readonly"
     folder.mkdir()
     folder.chmod(0o500)
     target = "/proc" if os.geteuid() == 0 else str(folder)
-    result = run(README + ["-o", os.path.join(target, "mirror.gds")], tmp_path)
+    result = run(command + ["-o", os.path.join(target, name)], tmp_path)
     assert result.returncode == 2
     assert result.stderr.count("\n") == 1
-    assert not os.path.exists(os.path.join(target, "mirror.gds"))
-    assert not [name for name in os.listdir(target) if name.startswith(".onepair-")]
+    assert result.stderr.startswith("onepair: error: output ") and target in result.stderr
+    assert "cannot be written" in result.stderr and "Errno" not in result.stderr
+    assert not os.path.exists(os.path.join(target, name))
+    assert not [entry for entry in os.listdir(target) if entry.startswith(".onepair-")]
 
 
 MOS = ["mos", "--kit", "sky130", "--device", "nmos", "--w", "2", "--l", "0.5", "--fingers", "4"]

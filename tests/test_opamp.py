@@ -294,21 +294,6 @@ def test_opamp_output_folder_that_is_a_file(tmp_path):
     assert os.listdir(tmp_path) == ["blocker"]
 
 
-def test_opamp_output_that_cannot_be_written(tmp_path):
-    # Root ignores permission bits, so a read-only folder is not enough there; /proc takes no new files.
-    folder = tmp_path / "readonly"
-    folder.mkdir()
-    folder.chmod(0o500)
-    target = "/proc" if os.geteuid() == 0 else str(folder)
-    output = os.path.join(target, "opamp.spice")
-    result = run(["opamp", "--kit", "sky130", "--sizes", BASE["sky130"], "-o", output], tmp_path)
-    assert result.returncode == 2
-    assert result.stderr.count("\n") == 1
-    assert result.stderr.startswith("onepair: error: output ") and f"{target}" in result.stderr
-    assert "cannot be written" in result.stderr and "Errno" not in result.stderr
-    assert not os.path.exists(output)
-
-
 # the bench driver
 
 NETLIST = ".subckt opamp inp inn out vdd vss\nX1 out inn vss vss nfet w=1 l=1\n.ends opamp\n"
