@@ -330,7 +330,7 @@ The same review asked for the repairs below, which have no name of their own.
      - ``tests/test_opamp_bounds.py`` (both ends of every bound on both kits just inside and just past, the sizes that hung, garbled values, the unknown key), ``tests/test_size_compare.py`` (``test_figures_folder_without_runs_json_exits_2``) and ``tests/test_cli.py`` (``test_opamp_output_folder_that_is_a_file``, ``test_opamp_output_that_cannot_be_written``).
    * - Documents and their runs
      - The SG13G2 figures of the studies "Offset of the op-amp under mismatch" and "Loop gain of the op-amp", and R6, R7, R11 and R27 here, came from the circuit before the cascode diode's density moved to 35. Figures from scratch decks were not kept, R8 named a patch that did not exist, and a pending row said what the unbuilt search does.
-     - Both studies were run again at commit 34130e5 on both kits, each naming its runs, and their decks are kept in ``doc/studies/opamp_offset/``. R8 is covered by the fault ``startup_held_on`` above. The pending rows say what the search will be asked to do and cite documents by title.
+     - Both studies were run again at commit 34130e5 on both kits, each naming its runs, and the offset study's decks are kept in ``doc/studies/opamp_offset/``. R8 is covered by the fault ``startup_held_on`` above. The pending rows say what the search will be asked to do and cite documents by title.
    * - An own stretch row that is missed
      - SKY130's ``current_mismatch`` read 14.8 % at three sigma against 10 % and stood only in this review.
      - The pending row ``onepair:stretch:bias_sky130:current_mismatch`` gives the figure of ``signoff run signoff/bias_sky130.toml`` at commit aca0174 (0.0494 against 0.0333). The SG13G2 row is met (0.0272) and is not listed. ``signoff lock`` passes.
