@@ -55,8 +55,11 @@ def run(kit_name, deck, names, text, folder):
 def ideal_tail(text, tail_ua):
     """The netlist with M5's fingers (drain on tail, gate on nbias) replaced by one source of `tail_ua`."""
     lines = text.splitlines()
-    start = lines.index(".subckt opamp inp inn out vdd vss")
-    end = lines.index(".ends opamp")
+    try:
+        start = lines.index(".subckt opamp inp inn out vdd vss")
+        end = lines.index(".ends opamp")
+    except ValueError:
+        raise StudyError("the netlist has no subcircuit opamp with its five pins and its .ends line") from None
     kept = []
     removed = 0
     for line in lines[start:end]:
@@ -73,10 +76,10 @@ def ideal_tail(text, tail_ua):
 
 def main():
     print(f"commit {revision.describe(ROOT)}")
-    for kit_name, path in NETLISTS.items():
-        if not path.is_file():
-            raise StudyError(f"{path} is missing, run make all first")
     try:
+        for kit_name, path in NETLISTS.items():
+            if not path.is_file():
+                raise StudyError(f"{path} is missing, run make all first")
         for kit_name, path in NETLISTS.items():
             text = path.read_text()
             figures = {}
