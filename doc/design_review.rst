@@ -129,7 +129,7 @@ A second reading of the Onepair architecture and the specification found five mo
    * - S1 crossings on the shortest bench
      - The crossing study ran only the shortest bench of each block. The op-amp's ``op`` bench holds only a supply-current maximum and the reference's ``ref`` bench only a stretch row, so a tail that leaves saturation at SKY130 1.62 V, ss and -40 C would pass.
      - In step 10 every crossing runs the bench of every binding row on the extracted netlist, start-up included, and each crossing that a block misses is added as a corner.
-     - Not built yet, and nothing was run. The S4 study below looks at one case of the same crossing.
+     - Step 10 is not built yet. On the SKY130 base point's schematic, PSRR misses at every corner with VDD at 1.62 V, and the slew stretch row at slow and cold (S4); both are listed as pending.
    * - S2 final value from the same transient
      - The ``starts`` row takes its final value from the end of the same transient, so a reference stuck at 5 nA reaches 90 % of its own final value and passes.
      - In step 5 the final value comes from a separate operating point at the same corner, forced into the running state and checked against the design current. The transient must reach 90 % of that value.

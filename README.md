@@ -314,6 +314,15 @@ the four locked corners with seven benches, each a deck in `benches/` that
 | cmrr | open loop, biased through 1 GH from out to inn | `cmrr_db` at 10 Hz |
 | swing | an inverting stage of gain -1 with the inputs at VDD/2 | `headroom_high_v`, `headroom_low_v`, where the open-loop gain is 6 dB down |
 
+The rows of the specification are judged with the input at VDD/2. On SKY130 the follower's output
+stays within 10 mV of its input only up to 0.98 V at slow and cold, 1.05 V at slow and 1.20 V at tt
+(study "Falling slew edge at slow and cold", run at commit c08d362). Above that the output runs to
+near VDD (1.60 V at slow and cold and 1.78 V at tt with the input at 3 VDD/4), so the slew bench's
+upper step lies above the range at every corner. At DC the output follows down to 0.24 V or lower
+at the study's five corners, but with the input at 0.3 V the tail leaves saturation: the unity-gain
+frequency fails its row at every corner and the loop gain fails its row at -40 C. The range over
+which every row holds is not measured yet. On SG13G2 the input range is not measured yet.
+
 Every deck quits with status 1, and prints no figure, when its operating point is wrong: an output
 more than 50 mV from where it belongs, or a tail current under 0.3 of its typical value, which the
 script reads through a 0 V source that it puts in series with every finger of M5. A second set of

@@ -45,7 +45,7 @@ The same study ran the PSRR and CMRR benches at the four CI corners on the schem
 | SKY130 CMRR at 10 Hz (dB) | 56.43 | 50.47 | 61.56 | 58.83 | at least 70, stretch |
 | SG13G2 CMRR at 10 Hz (dB) | 54.19 | 46.49 | 57.00 | 50.91 | at least 70, stretch |
 
-The SKY130 base point misses the binding PSRR row at slow with 49.40 dB, and the architecture's aim of 52 dB at every corner is missed at slow on SKY130 only. Both kits miss the CMRR stretch row at every corner.
+The SKY130 base point misses the binding PSRR row at slow with 49.40 dB, and of these four corners the architecture's aim of 52 dB is missed at slow on SKY130 only. Both kits miss the CMRR stretch row at every corner.
 
 The CMRR is set by the input pair, not the tail. A copy of the bench with M5's four fingers replaced by an ideal source of the tail's own 15.36 uA reads 57.13 dB on SKY130 at tt (deck `ideal_tail.sp`), only 0.7 dB above the 56.43 dB with M5. M1's drain sits on the mirror node at 0.570 V and M2's on stage1 at 0.759 V, so their output conductances differ (0.349 and 0.276 uS per finger), and a common-mode step that moves the tail changes their currents by different amounts. That difference over M2's gm (41.97 uS per finger) gives 55.2 dB (deck `pair.sp`). An earlier version of this study quoted 56.40 dB for an ideal source of 16.6 uA, 8 % above the tail's current, from a scratch deck that was not kept, and that figure is dropped. Matching the driver's current density to the load's would pull stage1 down to the mirror node and help the offset as well.
 
